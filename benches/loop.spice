@@ -1,0 +1,49 @@
+* smivref core loop gain by Tian's method at the mirror gate, vref loaded with 2 pF
+.include "$ROOT/spice/smivref_ota.spice"
+
+vbat vbat 0 {vdd}
+
+* the analog top's loop with a probe between the amplifier and the hold switch;
+* calibration lines low, as in normal operation
+xpnp a e8 0 smivref_pnp
+xres vref a top2 b e8 0 smivref_res
+xmirror vbat vg vref top2 tail rpl sns smivref_mirror
+xota vbat 0 vg tail inp a amp 0 0 0 0 0 0 0 smivref_ota
+xhold vbat 0 vg out a b inp cref vgr rpl 0 0 0 smivref_hold
+xcomp vbat 0 0 out cref dec rdy smivref_comp
+xstartup vbat 0 vg sns ready smivref_startup
+
+* probe: vprobe carries the loop, iprobe injects current into the load side
+vprobe out amp dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cload vref 0 2p
+
+.control
+op
+echo "vref_op = $&v(vref)"
+
+* voltage injection
+alter vprobe acmag=1
+alter iprobe acmag=0
+ac dec 20 0.1 1meg
+let tv = -v(amp) / v(out)
+
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 0.1 1meg
+let idrive = -ac2.i(vprobe)
+let ti = -idrive / (idrive + 1)
+
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let gain_db = db(t)
+let phase_deg = 180 / pi * cph(t)
+meas ac ugf_hz when gain_db=0 fall=1
+meas ac phase_at_ugf find phase_deg at=ugf_hz
+let phase_margin_deg = 180 + phase_at_ugf
+echo "ugf_hz = $&ugf_hz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan of smivref was reviewed before any circuit was designed, and its
+faults were fixed in the architecture before the leaf cells were drawn. A
+second reading of the fixed plan against the specification added the cases
+in the second table. The tables keep each finding with the case that shows
+it, its severity, the fix and the run that covers it. A run named here is a
+bench of ``signoff/smivref.toml`` unless it says otherwise.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Trial code reached the DAC at the start of integration
+     - Typical corner. The OTA load nodes settle with 6 to 20 us against a
+       15 us integration, so each decision leaned toward the previous code
+       and up to half of the samples ended above 0.5 mV.
+     - serious
+     - The comparator's ready clocks the register, so a new code settles
+       while the output is equalized. The OTA runs at twice the first
+       current.
+     - ``offset_residual`` at every corner and sample. The calibrate bench
+       also prints ``code_settle_pct``.
+   * - Comparator compared a 50 fF node with the 10 pF hold node
+     - Typical, 3.0 V. The strobe kicked 25 mV onto the OTA output and
+       0.1 mV onto VG, always in one direction.
+     - serious
+     - The OTA output and a matched node CREF are equalized together to the
+       replica level VGR and compared with each other.
+     - ``offset_residual``
+   * - Equalizing to VG moved the held gate, and VREF was read too early
+     - Mismatch-free pass at typical. VG moved by 3 mV over the six bits,
+       26 mV on VREF, and the loop needs 0.2 to 0.6 ms to settle.
+     - serious
+     - CH is never connected to the OTA during calibration, and the
+       calibrate bench reads its figures 2.5 ms after DONE with CLK stopped.
+     - ``vref_error_trimmed`` on 16 samples, and ``drift_uv`` over the last
+       0.5 ms of the calibrate bench
+   * - Zero-slope VREF lay outside the typical window
+     - Typical corner. L = 11 gave 1.193 V and 128 ppm/C.
+     - serious
+     - L = 11.5 (2, 23 and 23 units), about 1.22 V, flat in silicon and
+       about 55 ppm/C in ngspice, with the windows centred on 1.22 V.
+     - ``tempco`` and ``vref_typical``
+   * - A trimmed part drifted with temperature
+     - Typical, a sample with 2 mV of offset. A DAC step that scales with
+       absolute temperature gives 116 ppm/C.
+     - serious
+     - The DAC unit current is held flat over temperature.
+     - Tempco over the 16 mismatch samples, listed as pending until the
+       corner and mismatch work
+   * - Power-up code was full scale and the up shifters had no defined state
+     - VBAT at 3.0 V with VDIG absent. All lines low meant code 000000 and
+       VREF 6% low, and a latch could come up with the loop open.
+     - serious
+     - All lines low decode to mid-scale, the register resets to mid-scale,
+       and each up shifter is imbalanced so that it powers up low.
+     - ``powerup_no_vdig`` and ``powerup_reset_held``
+   * - The residual offset budget did not close at slow_cold
+     - slow_cold. A 9.2 nA tail and a comparator with 3.2 mV sigma gave
+       0.61 mV.
+     - serious
+     - Twice the OTA current, the comparator gate counted in the node, a
+       rounding half step and a step of at most 0.25 mV.
+     - ``offset_residual`` at slow_cold
+   * - The OTA offset was larger than planned
+     - Typical. Loads sized like the pair gave 2.46 mV sigma, so the DAC
+       covered only 2.6 sigma.
+     - serious
+     - NMOS loads in strong inversion, at most 2 mV sigma, and a DAC range
+       of at least 4 sigma.
+     - ``block_ota`` bench, offset over 16 samples against the DAC range
+   * - A dead core could be calibrated
+     - VBAT ramped over 20 ms with START at 4 ms, when VBAT is at 0.5 V.
+     - minor
+     - START waits for READY.
+     - ``powerup_slow_ramp``
+   * - CLK stopping in mid-calibration left SW open
+     - VG drifts by about 21 mV/ms.
+     - minor
+     - The datasheet requires CLK from START until DONE, and RST_N restores
+       every switch.
+     - Logic bench, pending
+   * - A loop break at VG was ambiguous
+     - VG is shared by the OTA output, CH and the gates.
+     - minor
+     - Tian's method between the OTA output and the hold switch.
+     - ``loop_phase_margin``
+   * - Output resistance of about 19 Mohm
+     - 1 nA of load moves VREF by 1.6%.
+     - minor
+     - The datasheet allows under 50 pA of load.
+     - Datasheet
+   * - The noise goal is out of reach
+     - The kit's PNP flicker coefficients alone exceed 20 uVrms.
+     - minor
+     - None in the core. The stretch row is reported.
+     - ``noise_stretch``
+   * - The mismatch budget was optimistic
+     - Mirror inversion, resistor width and PNP current gain were not all
+       counted.
+     - minor
+     - Budget recounted at 3.5 mV sigma.
+     - ``vref_error_trimmed``
+   * - CI time was undercounted
+     - A startup run clocked for 24 ms would take far longer.
+     - minor
+     - Calibrate passes of about 3 ms, and CLK only from 3.8 ms to DONE in
+       the startup bench.
+     - CI time

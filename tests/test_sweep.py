@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import sweep
+
+
+def test_box_tempco_of_a_straight_line():
+    temps = [0, 35, 70]
+    vrefs = [1.2, 1.2 + 35 * 10e-6, 1.2 + 70 * 10e-6]
+    mean = sum(vrefs) / 3
+    assert sweep.box_tempco_ppm(temps, vrefs) == pytest.approx(10e-6 / mean * 1e6, rel=1e-9)
+
+
+def test_box_tempco_ignores_order_and_sign_of_slope():
+    rising = sweep.box_tempco_ppm([0, 70], [1.20, 1.21])
+    falling = sweep.box_tempco_ppm([0, 70], [1.21, 1.20])
+    assert rising == pytest.approx(falling)
+    assert rising == pytest.approx(0.01 / 1.205 / 70 * 1e6)
+
+
+def test_box_tempco_takes_the_box_not_the_ends():
+    # a bowed curve whose ends are equal still has a box
+    assert sweep.box_tempco_ppm([0, 35, 70], [1.2, 1.203, 1.2]) > 30
+
+
+def test_box_tempco_rejects_bad_input():
+    with pytest.raises(ValueError):
+        sweep.box_tempco_ppm([0], [1.2])
+    with pytest.raises(ValueError):
+        sweep.box_tempco_ppm([0, 70], [1.2])
+    with pytest.raises(ValueError):
+        sweep.box_tempco_ppm([20, 20], [1.2, 1.3])
+
+
+def test_line_shift():
+    assert sweep.line_shift_pct([1.220, 1.226, 1.221], 1.22) == pytest.approx(0.6 / 1.22)
+    assert sweep.line_shift_pct([1.226, 1.220], 1.22) == sweep.line_shift_pct([1.220, 1.226], 1.22)
+    with pytest.raises(ValueError):
+        sweep.line_shift_pct([], 1.2)
+    with pytest.raises(ValueError):
+        sweep.line_shift_pct([1.2], 0)
+
+
+def test_read_table(tmp_path):
+    table = tmp_path / "sweep.txt"
+    table.write_text(" 0.0 1.21\n 35 1.22\n\n 70 1.215\n")
+    assert sweep.read_table(table) == [(0.0, 1.21), (35.0, 1.22), (70.0, 1.215)]
+
+
+def test_read_table_rejects_garbled_and_missing(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.2 7\n")
+    with pytest.raises(ValueError):
+        sweep.read_table(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        sweep.read_table(empty)
+    with pytest.raises(FileNotFoundError):
+        sweep.read_table(tmp_path / "missing.txt")
+    words = tmp_path / "words.txt"
+    words.write_text("temp vref\n")
+    with pytest.raises(ValueError):
+        sweep.read_table(words)
+
+
+def test_parse_figure():
+    assert sweep.parse_figure("x\ncode = 33\n", "code") == 33
+    with pytest.raises(ValueError):
+        sweep.parse_figure("nothing here\n", "code")
+    with pytest.raises(ValueError):
+        sweep.parse_figure("code = 1\ncode = 2\n", "code")
+    with pytest.raises(ValueError):
+        sweep.parse_figure("code = many\n", "code")

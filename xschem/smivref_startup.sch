@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VBAT}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=VG}
+C {iopin.sym} -400 -510 0 0 {name=p4 lab=SNS}
+C {iopin.sym} -400 -480 0 0 {name=p5 lab=READY}
+T {start-up pulls VG down while SNS is low, READY about 2 ms after the core current is sensed} 0 -700 0 0 0.2 0.2 {}
+T {long devices limit the crossbar current while SNS passes the threshold} -400 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -380 30 0 0 {name=l1 lab=DEAD}
+C {lab_pin.sym} -380 -30 0 0 {name=l2 lab=VBAT}
+C {lab_pin.sym} -420 0 0 0 {name=l3 lab=SNS}
+C {lab_pin.sym} -380 0 0 0 {name=l4 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 240 0 0 {name=M2 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -380 210 0 0 {name=l5 lab=DEAD}
+C {lab_pin.sym} -380 270 0 0 {name=l6 lab=VSS}
+C {lab_pin.sym} -420 240 0 0 {name=l7 lab=SNS}
+C {lab_pin.sym} -380 240 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l9 lab=LIVE}
+C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=VBAT}
+C {lab_pin.sym} -20 0 0 0 {name=l11 lab=DEAD}
+C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 240 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 210 0 0 {name=l13 lab=LIVE}
+C {lab_pin.sym} 20 270 0 0 {name=l14 lab=VSS}
+C {lab_pin.sym} -20 240 0 0 {name=l15 lab=DEAD}
+C {lab_pin.sym} 20 240 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 720 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 690 0 0 {name=l17 lab=SNS}
+C {lab_pin.sym} -400 750 0 0 {name=l18 lab=VSS}
+T {holds SNS low against the VBAT ramp} -370 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -800 720 0 0 {name=M14 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -780 690 0 0 {name=l19 lab=SNS}
+C {lab_pin.sym} -780 750 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} -820 720 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} -780 720 0 0 {name=l22 lab=VSS}
+T {off-state leak, lets SNS fall if the core current stops} -750 700 0 0 0.2 0.2 {}
+T {bias of a few hundred nA from long PMOS in series, on only while SNS is low} 800 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 30 0 0 {name=l23 lab=B1}
+C {lab_pin.sym} 820 -30 0 0 {name=l24 lab=VBAT}
+C {lab_pin.sym} 780 0 0 0 {name=l25 lab=LIVE}
+C {lab_pin.sym} 820 0 0 0 {name=l26 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 240 0 0 {name=M6 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l27 lab=B2}
+C {lab_pin.sym} 820 210 0 0 {name=l28 lab=B1}
+C {lab_pin.sym} 780 240 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 820 240 0 0 {name=l30 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 480 0 0 {name=M7 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 510 0 0 {name=l31 lab=B3}
+C {lab_pin.sym} 820 450 0 0 {name=l32 lab=B2}
+C {lab_pin.sym} 780 480 0 0 {name=l33 lab=VSS}
+C {lab_pin.sym} 820 480 0 0 {name=l34 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 720 0 0 {name=M22 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 750 0 0 {name=l35 lab=B4}
+C {lab_pin.sym} 820 690 0 0 {name=l36 lab=B3}
+C {lab_pin.sym} 780 720 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 820 720 0 0 {name=l38 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 960 0 0 {name=M23 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 990 0 0 {name=l39 lab=GI}
+C {lab_pin.sym} 820 930 0 0 {name=l40 lab=B4}
+C {lab_pin.sym} 780 960 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 820 960 0 0 {name=l42 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1200 0 0 {name=M8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l43 lab=GI}
+C {lab_pin.sym} 1220 1230 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 1180 1200 0 0 {name=l45 lab=GI}
+C {lab_pin.sym} 1220 1200 0 0 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1200 0 0 {name=M10 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l47 lab=GI}
+C {lab_pin.sym} 820 1230 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 780 1200 0 0 {name=l49 lab=LIVE}
+C {lab_pin.sym} 820 1200 0 0 {name=l50 lab=VSS}
+T {clamp} 850 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M9 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l51 lab=VG}
+C {lab_pin.sym} 1620 1230 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1580 1200 0 0 {name=l53 lab=GI}
+C {lab_pin.sym} 1620 1200 0 0 {name=l54 lab=VSS}
+T {injector, 1/19 of the bias, tens of nA out of VG} 1650 1180 0 0 0.2 0.2 {}
+T {SNS pull-down of about 1/600 of the bias while SNS is low, far below the 12.5 nA copy, and gone once SNS is high} 800 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1440 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 0 {name=l55 lab=SNS}
+C {lab_pin.sym} 1220 1470 0 0 {name=l56 lab=K1}
+C {lab_pin.sym} 1180 1440 0 0 {name=l57 lab=GI}
+C {lab_pin.sym} 1220 1440 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1680 0 0 {name=M12 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1650 0 0 {name=l59 lab=K1}
+C {lab_pin.sym} 1220 1710 0 0 {name=l60 lab=K2}
+C {lab_pin.sym} 1180 1680 0 0 {name=l61 lab=GI}
+C {lab_pin.sym} 1220 1680 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1920 0 0 {name=M13 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1890 0 0 {name=l63 lab=K2}
+C {lab_pin.sym} 1220 1950 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1180 1920 0 0 {name=l65 lab=GI}
+C {lab_pin.sym} 1220 1920 0 0 {name=l66 lab=VSS}
+T {the copy charges the delay capacitor, which is held at VSS while SNS is low} 2000 -3900 0 0 0.2 0.2 {}
+T {copy of 1/10 of a mirror unit (same L stack of 14 x 20 um, W 0.45 against 4.5 um), about 1.25 nA} 2000 -3600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -3120 0 0 {name=M15 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -3090 0 0 {name=l67 lab=D1}
+C {lab_pin.sym} 2420 -3150 0 0 {name=l68 lab=VBAT}
+C {lab_pin.sym} 2380 -3120 0 0 {name=l69 lab=VG}
+C {lab_pin.sym} 2420 -3120 0 0 {name=l70 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -2880 0 0 {name=M65 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -2850 0 0 {name=l71 lab=D2}
+C {lab_pin.sym} 2420 -2910 0 0 {name=l72 lab=D1}
+C {lab_pin.sym} 2380 -2880 0 0 {name=l73 lab=VG}
+C {lab_pin.sym} 2420 -2880 0 0 {name=l74 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -2640 0 0 {name=M66 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -2610 0 0 {name=l75 lab=D3}
+C {lab_pin.sym} 2420 -2670 0 0 {name=l76 lab=D2}
+C {lab_pin.sym} 2380 -2640 0 0 {name=l77 lab=VG}
+C {lab_pin.sym} 2420 -2640 0 0 {name=l78 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -2400 0 0 {name=M67 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -2370 0 0 {name=l79 lab=D4}
+C {lab_pin.sym} 2420 -2430 0 0 {name=l80 lab=D3}
+C {lab_pin.sym} 2380 -2400 0 0 {name=l81 lab=VG}
+C {lab_pin.sym} 2420 -2400 0 0 {name=l82 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -2160 0 0 {name=M68 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -2130 0 0 {name=l83 lab=D5}
+C {lab_pin.sym} 2420 -2190 0 0 {name=l84 lab=D4}
+C {lab_pin.sym} 2380 -2160 0 0 {name=l85 lab=VG}
+C {lab_pin.sym} 2420 -2160 0 0 {name=l86 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1920 0 0 {name=M69 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -1890 0 0 {name=l87 lab=D6}
+C {lab_pin.sym} 2420 -1950 0 0 {name=l88 lab=D5}
+C {lab_pin.sym} 2380 -1920 0 0 {name=l89 lab=VG}
+C {lab_pin.sym} 2420 -1920 0 0 {name=l90 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1680 0 0 {name=M70 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -1650 0 0 {name=l91 lab=D7}
+C {lab_pin.sym} 2420 -1710 0 0 {name=l92 lab=D6}
+C {lab_pin.sym} 2380 -1680 0 0 {name=l93 lab=VG}
+C {lab_pin.sym} 2420 -1680 0 0 {name=l94 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1440 0 0 {name=M71 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -1410 0 0 {name=l95 lab=D8}
+C {lab_pin.sym} 2420 -1470 0 0 {name=l96 lab=D7}
+C {lab_pin.sym} 2380 -1440 0 0 {name=l97 lab=VG}
+C {lab_pin.sym} 2420 -1440 0 0 {name=l98 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -1200 0 0 {name=M72 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -1170 0 0 {name=l99 lab=D9}
+C {lab_pin.sym} 2420 -1230 0 0 {name=l100 lab=D8}
+C {lab_pin.sym} 2380 -1200 0 0 {name=l101 lab=VG}
+C {lab_pin.sym} 2420 -1200 0 0 {name=l102 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -960 0 0 {name=M73 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -930 0 0 {name=l103 lab=D10}
+C {lab_pin.sym} 2420 -990 0 0 {name=l104 lab=D9}
+C {lab_pin.sym} 2380 -960 0 0 {name=l105 lab=VG}
+C {lab_pin.sym} 2420 -960 0 0 {name=l106 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -720 0 0 {name=M74 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -690 0 0 {name=l107 lab=D11}
+C {lab_pin.sym} 2420 -750 0 0 {name=l108 lab=D10}
+C {lab_pin.sym} 2380 -720 0 0 {name=l109 lab=VG}
+C {lab_pin.sym} 2420 -720 0 0 {name=l110 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -480 0 0 {name=M75 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -450 0 0 {name=l111 lab=D12}
+C {lab_pin.sym} 2420 -510 0 0 {name=l112 lab=D11}
+C {lab_pin.sym} 2380 -480 0 0 {name=l113 lab=VG}
+C {lab_pin.sym} 2420 -480 0 0 {name=l114 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -240 0 0 {name=M76 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -210 0 0 {name=l115 lab=D13}
+C {lab_pin.sym} 2420 -270 0 0 {name=l116 lab=D12}
+C {lab_pin.sym} 2380 -240 0 0 {name=l117 lab=VG}
+C {lab_pin.sym} 2420 -240 0 0 {name=l118 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=M77 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l119 lab=DLY}
+C {lab_pin.sym} 2420 -30 0 0 {name=l120 lab=D13}
+C {lab_pin.sym} 2380 0 0 0 {name=l121 lab=VG}
+C {lab_pin.sym} 2420 0 0 0 {name=l122 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 720 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 0 {name=l123 lab=DLY}
+C {lab_pin.sym} 2020 750 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 1980 720 0 0 {name=l125 lab=DEAD}
+C {lab_pin.sym} 2020 720 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 720 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 690 0 0 {name=l127 lab=DLY}
+C {lab_pin.sym} 2400 750 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 720 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 690 0 0 {name=l129 lab=DLY}
+C {lab_pin.sym} 2800 750 0 0 {name=l130 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1170 0 0 {name=l131 lab=DLY}
+C {lab_pin.sym} 2800 1230 0 0 {name=l132 lab=VSS}
+T {about 6 pF in all} 2830 1180 0 0 0.2 0.2 {}
+T {low threshold, then positive feedback from M21 snaps DLY to VBAT} 3200 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 0 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 30 0 0 {name=l133 lab=NDLY}
+C {lab_pin.sym} 3220 -30 0 0 {name=l134 lab=VBAT}
+C {lab_pin.sym} 3180 0 0 0 {name=l135 lab=DLY}
+C {lab_pin.sym} 3220 0 0 0 {name=l136 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 240 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 210 0 0 {name=l137 lab=NDLY}
+C {lab_pin.sym} 3220 270 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 3180 240 0 0 {name=l139 lab=DLY}
+C {lab_pin.sym} 3220 240 0 0 {name=l140 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=M21 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 0 {name=l141 lab=DLY}
+C {lab_pin.sym} 2820 210 0 0 {name=l142 lab=VBAT}
+C {lab_pin.sym} 2780 240 0 0 {name=l143 lab=NDLY}
+C {lab_pin.sym} 2820 240 0 0 {name=l144 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 0 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 30 0 0 {name=l145 lab=READY}
+C {lab_pin.sym} 3620 -30 0 0 {name=l146 lab=VBAT}
+C {lab_pin.sym} 3580 0 0 0 {name=l147 lab=NDLY}
+C {lab_pin.sym} 3620 0 0 0 {name=l148 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 240 0 0 {name=M20 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3620 210 0 0 {name=l149 lab=READY}
+C {lab_pin.sym} 3620 270 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 3580 240 0 0 {name=l151 lab=NDLY}
+C {lab_pin.sym} 3620 240 0 0 {name=l152 lab=VSS}
