@@ -21,7 +21,8 @@ aout [d_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_hold d_short d_eq
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0]
 + [DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD_L SHORT_L EQ_L STROBE_L
 + DAC5_L DAC4_L DAC3_L DAC2_L DAC1_L DAC0_L] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdig} t_rise=1e-9 t_fall=1e-9
+* an unknown output reads low, the meaning of every line before the first reset
+.model from_logic dac_bridge out_low=0 out_high={vdig} out_undef=0 t_rise=1e-9 t_fall=1e-9
 
 xbuf_hold HOLD_L VSS VSS VDIG VDIG HOLD_B sky130_fd_sc_hd__buf_1
 xbuf_short SHORT_L VSS VSS VDIG VDIG SHORT_B sky130_fd_sc_hd__buf_1

@@ -13,7 +13,8 @@ vclkraw clkraw 0 pulse(0 {vdig} {tclkon} 20n 20n {tclk/2-20n} {tclk})
 bclk clkgate 0 v = v(done) < {vdig/2} ? v(clkraw) : 0
 rclk clkgate clk 1k
 cclk clk 0 20f
-vrst rst_raw 0 pwl(0 0 10u 0 10.02u {vdig})
+* a reset pulse once the logic rail is up, so that the registers see an edge
+vrst rst_raw 0 pwl(0 {vdig} 2u {vdig} 2.02u 0 10u 0 10.02u {vdig})
 rrst rst_raw rst_n 1k
 crst rst_n 0 20f
 vstart start_raw 0 pwl(0 0 {tstart} 0 {tstart+20n} {vdig})
@@ -26,11 +27,12 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 cload vref 0 2p
 
 .control
-save v(vref) v(ready) v(done)
-tran 2u {tend} uic
-meas tran vref_final find v(vref) at={tend}
-meas tran t_ready when v(ready)={vdig/2} rise=1
-meas tran t_done when v(done)={vdig/2} rise=1
+save v(vdig) v(vref) v(ready) v(done)
+tran 2u 24m 0 20u uic
+let vhalf = 0.5 * mean(v(vdig))
+meas tran vref_final find v(vref) at=24m
+meas tran t_ready when v(ready)=$&vhalf rise=1
+meas tran t_done when v(done)=$&vhalf rise=1
 
 * last time outside 1% of the final value
 let outside = abs(v(vref) - vref_final) > 0.01 * vref_final

@@ -67,11 +67,12 @@ def test_read_table_rejects_garbled_and_missing(tmp_path):
         sweep.read_table(words)
 
 
-def test_parse_figure():
-    assert sweep.parse_figure("x\ncode = 33\n", "code") == 33
+def test_dac_lines_invert_the_msb():
+    assert sweep.dac_lines(32) == [0, 0, 0, 0, 0, 0]
+    assert sweep.dac_lines(0) == [0, 0, 0, 0, 0, 1]
+    assert sweep.dac_lines(33) == [1, 0, 0, 0, 0, 0]
+    assert sweep.dac_lines(31) == [1, 1, 1, 1, 1, 1]
     with pytest.raises(ValueError):
-        sweep.parse_figure("nothing here\n", "code")
+        sweep.dac_lines(64)
     with pytest.raises(ValueError):
-        sweep.parse_figure("code = 1\ncode = 2\n", "code")
-    with pytest.raises(ValueError):
-        sweep.parse_figure("code = many\n", "code")
+        sweep.dac_lines(-1)

@@ -10,7 +10,7 @@ C {iopin.sym} -400 -540 0 0 {name=p3 lab=INN}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=DP}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=DN}
 T {common-centroid rows D A B B A D and D B A A B D, A = INP side, B = INN side, D = dummy} 0 -700 0 0 0.25 0.25 {}
-T {4 units a side, W L = 320 um2 a side for about 1.2 mV sigma of the pair, IC about 0.1 at 12 nA a side} 0 -660 0 0 0.25 0.25 {}
+T {4 units a side, W L = 320 um2 a side for about 0.95 mV sigma of the pair, gm/ID about 20 per volt at 12.5 nA a side} 0 -660 0 0 0.25 0.25 {}
 T {row 1} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 60 0 0 {name=MD1 L=5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l1 lab=S}

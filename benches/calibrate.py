@@ -1,0 +1,120 @@
+"""Calibration of one sample and of the mismatch-free part, two ngspice runs in one bench."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench
+
+END = 3.0e-3
+EARLIER = END - 0.5e-3
+UNTRIMMED_AT = 55e-6
+MISMATCH_ON = ".param MC_MM_SWITCH=1"
+
+
+def trim_code(levels, vdig):
+    """Code from the six TRIM levels, bit 0 first."""
+    if len(levels) != 6:
+        raise ValueError("six trim levels are needed")
+    code = 0
+    for bit, level in enumerate(levels):
+        if 0.3 * vdig < level < 0.7 * vdig:
+            raise ValueError(f"trim bit {bit} is at {level:.3g} V, neither low nor high")
+        code |= (level > 0.5 * vdig) << bit
+    return code
+
+
+def error_pct(vref, nominal):
+    if nominal <= 0:
+        raise ValueError("the nominal vref must be positive")
+    return 100 * (vref - nominal) / nominal
+
+
+def clocks(t_start, t_done):
+    if t_done <= t_start:
+        raise ValueError("DONE rose before START")
+    return (t_done - t_start) / bench.CLOCK_PERIOD
+
+
+def settle_pct(at_ready, at_release, at_strobe):
+    """Share of a code step on the load nodes left for the integration, in percent."""
+    step = at_strobe - at_ready
+    if step == 0:
+        raise ValueError("the code step did not move the load nodes")
+    return 100 * abs(at_strobe - at_release) / abs(step)
+
+
+def control():
+    # measure names must differ from node names, or the measure replaces the node's vector
+    nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.rdy_b) i(vbat)"
+    nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
+    nodes += "".join(f" v(trim{bit})" for bit in range(6))
+    lines = [f"save {nodes}",
+             f"tran 0.5u {END} 0 10u",
+             "let vhalf = 0.5 * mean(v(vdig))",
+             "let load = v(xchip.xanalog.xota.dp) - v(xchip.xanalog.xota.dn)",
+             f"meas tran vref_untrimmed find v(vref) at={UNTRIMMED_AT}",
+             "meas tran t_start when v(start)=$&vhalf rise=1",
+             "meas tran t_done when v(done)=$&vhalf rise=1",
+             f"meas tran vref_end find v(vref) at={END}",
+             f"meas tran vref_earlier find v(vref) at={EARLIER}",
+             f"meas tran va find v(xchip.xanalog.a) at={END}",
+             f"meas tran vb find v(xchip.xanalog.b) at={END}",
+             f"meas tran ibat avg i(vbat) from={EARLIER} to={END}",
+             "meas tran t_ready when v(xchip.rdy_b)=$&vhalf rise=1",
+             "meas tran t_release when v(clk)=$&vhalf fall=1 td=$&t_ready",
+             "meas tran t_strobe when v(clk)=$&vhalf rise=1 td=$&t_release",
+             "meas tran load_ready find load at=$&t_ready",
+             "meas tran load_release find load at=$&t_release",
+             "meas tran load_strobe find load at=$&t_strobe"]
+    lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}" for bit in range(6)]
+    names = ["vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb", "ibat",
+             "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
+    lines += [f'echo "figure {name} = $&{name}"' for name in names]
+    lines += ["let vdig_level = mean(v(vdig))", 'echo "figure vdig = $&vdig_level"']
+    return lines
+
+
+def simulate(name, workdir, header=None, overrides=()):
+    body = "\n".join([bench.fixture("smivref_chip.spice"), bench.fixture("calibrate.spice"),
+                      bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog.")])
+    text = bench.deck(f"smivref calibration, {name}", body, control(), overrides, header)
+    return bench.simulate(name, text, workdir)
+
+
+def mismatch_free_header(workdir):
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if MISMATCH_ON in text:
+        text = text.replace(MISMATCH_ON, ".param MC_MM_SWITCH=0")
+    elif ".param MC_MM_SWITCH=0" not in text:
+        raise RuntimeError("the header sets no mismatch switch")
+    path = Path(workdir) / "header_nominal.spice"
+    path.write_text(text)
+    return path
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    sample = simulate("sample", workdir)
+    nominal = simulate("nominal", workdir, header=mismatch_free_header(workdir))
+    vdig = sample["vdig"]
+    results = {
+        "vref": sample["vref_end"],
+        "vref_nominal": nominal["vref_end"],
+        "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
+        "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
+        "offset_uv": abs(sample["vb"] - sample["va"]) * 1e6,
+        "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
+        "ivbat_na": abs(sample["ibat"]) * 1e9,
+        "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
+        "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
+        "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
+        "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

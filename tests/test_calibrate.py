@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import bench
+import calibrate
+
+
+def test_trim_code_reads_bit_zero_first():
+    assert calibrate.trim_code([1.8, 0, 0, 0, 0, 0], 1.8) == 1
+    assert calibrate.trim_code([0, 0, 0, 0, 0, 1.8], 1.8) == 32
+    assert calibrate.trim_code([1.8, 0, 1.8, 0, 0, 1.8], 1.8) == 37
+
+
+def test_trim_code_rejects_a_level_between_the_rails_and_a_short_list():
+    with pytest.raises(ValueError):
+        calibrate.trim_code([0.9, 0, 0, 0, 0, 0], 1.8)
+    with pytest.raises(ValueError):
+        calibrate.trim_code([0, 0, 0, 0, 0], 1.8)
+
+
+def test_error_keeps_its_sign():
+    assert calibrate.error_pct(1.232, 1.220) == pytest.approx(100 * 0.012 / 1.22)
+    assert calibrate.error_pct(1.220, 1.232) == pytest.approx(-100 * 0.012 / 1.232)
+    with pytest.raises(ValueError):
+        calibrate.error_pct(1.2, 0)
+
+
+def test_clocks_counts_periods_from_start_to_done():
+    period = bench.CLOCK_PERIOD
+    assert calibrate.clocks(60e-6, 60e-6 + 8.5 * period) == pytest.approx(8.5)
+    with pytest.raises(ValueError):
+        calibrate.clocks(300e-6, 60e-6)
+
+
+def test_settle_share_of_a_code_step():
+    # 10 mV step on the load nodes, 1 mV of it after the release
+    assert calibrate.settle_pct(0.0, 0.009, 0.010) == pytest.approx(10)
+    assert calibrate.settle_pct(0.0, -0.009, -0.010) == pytest.approx(10)
+    assert calibrate.settle_pct(0.0, 0.010, 0.010) == 0
+    with pytest.raises(ValueError):
+        calibrate.settle_pct(0.01, 0.02, 0.01)
+
+
+def test_figures_reads_echoed_lines_only():
+    log = "vref = 9\nfigure vref = 1.2311\nfigure code = 31\nTotal analysis time (seconds) = 3\n"
+    assert bench.figures(log) == {"vref": 1.2311, "code": 31}
+
+
+def test_figures_rejects_an_empty_value_and_a_repeat():
+    with pytest.raises(ValueError):
+        bench.figures("figure vref_earlier = \n")
+    with pytest.raises(ValueError):
+        bench.figures("figure vref = 1.2\nfigure vref = 1.3\n")
+    with pytest.raises(ValueError):
+        bench.figures("figure vref = high\n")
+
+
+def test_mismatch_free_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = calibrate.mismatch_free_header(tmp_path).read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
+    header.write_text(".option seed=3\n")
+    with pytest.raises(RuntimeError):
+        calibrate.mismatch_free_header(tmp_path)
