@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/smivref_*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist logic sim test clean
+.PHONY: all netlist logic sim test plots clean
 
 all: netlist logic
 
@@ -25,10 +25,16 @@ clean:
 	rm -rf $(BUILD)
 
 sim: all
-	python3 benches/run_calibrate.py
+	signoff sim signoff/smivref.toml calibrate --corner typical --samples 0
 
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/smivref.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/smivref.toml
+
+plots: all
+	signoff sim signoff/smivref.toml tempco --corner typical
+	signoff sim signoff/smivref.toml line --corner typical
+	signoff sim signoff/smivref.toml startup --corner typical
+	python3 doc/plots.py

@@ -27,7 +27,7 @@ xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 cload vref 0 2p
 
 .control
-save v(vdig) v(vref) v(ready) v(done)
+save v(vdig) v(vbat) v(vref) v(ready) v(done)
 tran 2u 24m 0 20u uic
 let vhalf = 0.5 * mean(v(vdig))
 meas tran vref_final find v(vref) at=24m
@@ -39,6 +39,7 @@ let outside = abs(v(vref) - vref_final) > 0.01 * vref_final
 let settle_ms = 1e3 * vecmax(time * outside)
 let ready_ms = 1e3 * t_ready
 let done_ms = 1e3 * t_done
+wrdata startup.txt v(vbat) v(vref) v(ready) v(done)
 echo "vref_final = $&vref_final"
 echo "ready_ms = $&ready_ms"
 echo "done_ms = $&done_ms"

@@ -117,3 +117,59 @@ Findings on the plan
      - Calibrate passes of about 3 ms, and CLK only from 3.8 ms to DONE in
        the startup bench.
      - CI time
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The start-up row passed on a core settled in a wrong state
+     - slow_cold. VREF sits at 0.5 V, READY stays low and DONE never rises,
+       while the settling time is read against the run's own last value.
+     - serious
+     - The startup bench gives no settling time unless READY and DONE rise,
+       and its final VREF is held to the window of every corner.
+     - ``startup_time`` and ``startup_vref``
+   * - READY allowed calibration before the loop had settled
+     - A host raising START on READY stores a code taken at 1.5 times the
+       final current, 1.2 mV off at the input.
+     - serious
+     - READY rises about 2 ms after the core current is sensed, from a
+       current-starved delay in the start-up cell.
+     - ``powerup_start_on_ready``
+   * - A START edge before READY was dropped
+     - A host that raises START at power-up and keeps it high never gets a
+       calibration, and VREF stays untrimmed.
+     - serious
+     - An early edge is kept and calibration begins when READY rises.
+     - ``startup_time`` (START at 4 ms comes before READY at typical) and
+       ``powerup_slow_ramp``. Logic bench pending.
+   * - No sign-off run covered the drawn core
+     - A layout that moves one R2a unit into R2b passes every row on the
+       schematics.
+     - serious
+     - A configuration of kind analog for the three drawn cells, with DRC,
+       LVS and the rows of use case 1 on the extracted core.
+     - Not built yet, listed in ``signoff/pending``
+   * - A fixed half step did not make the search round
+     - An offset of 0.12 mV ends at code 31 with 0.245 mV left, so the
+       quantization is a whole step.
+     - serious
+     - The half step follows the calibration state. Each trial level lies
+       half a step below the level of the same code after calibration.
+     - ``offset_residual`` and the ``block_ota_dac`` bench
+   * - Decision noise of the OTA exceeds its budget
+     - Shot noise of the 12 nA input devices over a 15 us integration gives
+       64 uV rms at the input, 0.26 mV at 4 sigma, which transient runs
+       cannot show.
+     - serious
+     - Not fixed yet. The offset budget must take the noise at 4 sigma from
+       .noise, with a smaller step and comparator offset.
+     - Still open, listed in ``signoff/pending``
