@@ -86,6 +86,9 @@ let hi = $hi
 echo "dac_step_uv = $&step"
 echo "dac_range_lo_mv = $&lo"
 echo "dac_range_hi_mv = $&hi"
+compose ends values abs($lo) abs($hi)
+let range_mv = vecmin(ends)
+echo "dac_range_mv = $&range_mv"
 echo "dac_mid_uv = $&mid_uv"
 echo "dac_half_steps = $&half_steps"
 .endc

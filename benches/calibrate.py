@@ -77,8 +77,7 @@ def control():
 
 
 def simulate(name, workdir, header=None, overrides=()):
-    body = "\n".join([bench.fixture("smivref_chip.spice"), bench.fixture("calibrate.spice"),
-                      bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog.")])
+    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
     text = bench.deck(f"smivref calibration, {name}", body, control(), overrides, header)
     return bench.simulate(name, text, workdir)
 

@@ -20,10 +20,6 @@ iprobe 0 out dc 0 ac 0
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cload vref 0 2p
 
-* the operating point has a second, high-current solution, so the search starts near the running state
-.nodeset v(vg)={vdd-1.22} v(out)={vdd-1.22} v(amp)={vdd-1.22} v(xota.xload.pm)={vdd-1.2}
-+ v(a)=0.58 v(b)=0.58 v(inp)=0.58 v(e8)=0.52 v(top2)=1.23 v(tail)=1.38
-+ v(xota.dp)=0.95 v(xota.dn)=0.95 v(sns)={vdd}
 
 .control
 op

@@ -11,10 +11,6 @@ xanalog vbat 0 vdig vref 0 0 0 0 0 0 0 0 0 0 ready dec rdy smivref_analog
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cload vref 0 2p
 
-* the operating point has a second, high-current solution, so the search starts near the running state
-.nodeset v(xanalog.vg)={vdd-1.22} v(xanalog.out)={vdd-1.22} v(xanalog.xota.xload.pm)={vdd-1.2}
-+ v(xanalog.a)=0.58 v(xanalog.b)=0.58 v(xanalog.inp)=0.58 v(xanalog.e8)=0.52 v(xanalog.top2)=1.23 v(xanalog.tail)=1.38
-+ v(xanalog.xota.dp)=0.95 v(xanalog.xota.dn)=0.95 v(xanalog.sns)={vdd}
 
 .control
 op

@@ -25,7 +25,7 @@ module smivref_cal (
 
   state_t state;
   logic start_meta, start_sync, ready_meta, ready_sync;
-  logic pending, strobe_en, sar_load;
+  logic pending, strobe_en, sar_load, decided;
   logic [5:0] pointer;
   logic last;
 
@@ -90,10 +90,18 @@ module smivref_cal (
     else
       strobe_en <= (state == SETUP || state == RUN) && !last;
 
-  assign strobe = clk & strobe_en;
+  // the comparator is released as soon as it has decided, so that its reset kick lands
+  // while the output and CREF are still equalized, not at the start of integration
+  always_ff @(posedge cmp_rdy or negedge clk)
+    if (!clk)
+      decided <= 1'b0;
+    else
+      decided <= 1'b1;
+
+  assign strobe = clk & strobe_en & ~decided;
 
   // equalize for the rest of CLK high once the comparator has decided
-  assign equalize = clk & hold & ~(strobe_en & ~cmp_rdy);
+  assign equalize = clk & hold & (decided | ~strobe_en);
 
   // successive approximation, one step on each comparator ready
   wire sar_clear_n = rst_n & ~sar_load;

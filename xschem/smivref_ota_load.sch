@@ -136,3 +136,16 @@ C {lab_pin.sym} 800 1510 0 0 {name=l93 lab=OUT}
 C {lab_pin.sym} 800 1450 0 0 {name=l94 lab=mpo3}
 C {lab_pin.sym} 760 1480 0 0 {name=l95 lab=PM}
 C {lab_pin.sym} 800 1480 0 0 {name=l96 lab=VBAT}
+T {load clamps, off while OUT sits near VG} 0 1800 0 0 0.3 0.3 {}
+T {a load node is held within a threshold of OUT, so a large tail current cannot push DP and DN up to the tail and latch the core in a high-current state} 0 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1960 0 0 {name=MKP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1990 0 0 {name=lk1 lab=VSS}
+C {lab_pin.sym} 20 1930 0 0 {name=lk2 lab=DP}
+C {lab_pin.sym} -20 1960 0 0 {name=lk3 lab=OUT}
+C {lab_pin.sym} 20 1960 0 0 {name=lk4 lab=DP}
+T {small gate on OUT, body on its source so the junction leaks nothing into DP} -20 2005 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 1960 0 0 {name=MKN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 1990 0 0 {name=lk5 lab=VSS}
+C {lab_pin.sym} 280 1930 0 0 {name=lk6 lab=DN}
+C {lab_pin.sym} 240 1960 0 0 {name=lk7 lab=OUT}
+C {lab_pin.sym} 280 1960 0 0 {name=lk8 lab=DN}

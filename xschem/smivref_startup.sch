@@ -9,7 +9,7 @@ C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=VG}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=SNS}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=READY}
-T {start-up pulls VG down while SNS is low, READY about 2 ms after the core current is sensed} 0 -700 0 0 0.2 0.2 {}
+T {start-up pulls VG down while SNS is low, READY about 8 ms after the core current is sensed} 0 -700 0 0 0.2 0.2 {}
 T {long devices limit the crossbar current while SNS passes the threshold} -400 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 30 0 0 {name=l1 lab=DEAD}
@@ -177,16 +177,16 @@ C {lab_pin.sym} 2020 690 0 0 {name=l123 lab=DLY}
 C {lab_pin.sym} 2020 750 0 0 {name=l124 lab=VSS}
 C {lab_pin.sym} 1980 720 0 0 {name=l125 lab=DEAD}
 C {lab_pin.sym} 2020 720 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 720 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 720 0 0 {name=C2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 690 0 0 {name=l127 lab=DLY}
 C {lab_pin.sym} 2400 750 0 0 {name=l128 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 720 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 720 0 0 {name=C3 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 690 0 0 {name=l129 lab=DLY}
 C {lab_pin.sym} 2800 750 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1170 0 0 {name=l131 lab=DLY}
 C {lab_pin.sym} 2800 1230 0 0 {name=l132 lab=VSS}
-T {about 6 pF in all} 2830 1180 0 0 0.2 0.2 {}
+T {about 22 pF in all, so READY waits for the trim DAC reference to settle} 2830 1180 0 0 0.2 0.2 {}
 T {low threshold, then positive feedback from M21 snaps DLY to VBAT} 3200 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 0 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 0 {name=l133 lab=NDLY}
