@@ -155,52 +155,52 @@ C {lab_pin.sym} 800 790 0 0 {name=l101 lab=E}
 C {lab_pin.sym} 760 820 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 800 850 0 0 {name=l103 lab=VSS}
 T {carries both PTAT currents} 760 865 0 0 0.15 0.15 {}
-T {R, 12 long units in series, about 471 Mohm, sets the CTAT share} 0 980 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1140 0 0 {name=R1 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+T {R, 12 long units in series, about 471 Mohm, sets the CTAT share; w 0.35 um keeps the substrate capacitance small, so the reference settles within a millisecond} 0 980 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1140 0 0 {name=R1 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1110 0 0 {name=l104 lab=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l105 lab=r1}
 C {lab_pin.sym} -20 1140 0 0 {name=l106 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 260 1140 0 0 {name=R2 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1140 0 0 {name=R2 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1110 0 0 {name=l107 lab=r1}
 C {lab_pin.sym} 260 1170 0 0 {name=l108 lab=r2}
 C {lab_pin.sym} 240 1140 0 0 {name=l109 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 520 1140 0 0 {name=R3 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 1140 0 0 {name=R3 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 1110 0 0 {name=l110 lab=r2}
 C {lab_pin.sym} 520 1170 0 0 {name=l111 lab=r3}
 C {lab_pin.sym} 500 1140 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 780 1140 0 0 {name=R4 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1140 0 0 {name=R4 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1110 0 0 {name=l113 lab=r3}
 C {lab_pin.sym} 780 1170 0 0 {name=l114 lab=r4}
 C {lab_pin.sym} 760 1140 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1040 1140 0 0 {name=R5 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1140 0 0 {name=R5 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1110 0 0 {name=l116 lab=r4}
 C {lab_pin.sym} 1040 1170 0 0 {name=l117 lab=r5}
 C {lab_pin.sym} 1020 1140 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1300 1140 0 0 {name=R6 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 1140 0 0 {name=R6 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 1110 0 0 {name=l119 lab=r5}
 C {lab_pin.sym} 1300 1170 0 0 {name=l120 lab=r6}
 C {lab_pin.sym} 1280 1140 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 0 1360 0 0 {name=R7 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 1360 0 0 {name=R7 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1330 0 0 {name=l122 lab=r6}
 C {lab_pin.sym} 0 1390 0 0 {name=l123 lab=r7}
 C {lab_pin.sym} -20 1360 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 260 1360 0 0 {name=R8 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1360 0 0 {name=R8 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 1330 0 0 {name=l125 lab=r7}
 C {lab_pin.sym} 260 1390 0 0 {name=l126 lab=r8}
 C {lab_pin.sym} 240 1360 0 0 {name=l127 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 520 1360 0 0 {name=R9 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 1360 0 0 {name=R9 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 1330 0 0 {name=l128 lab=r8}
 C {lab_pin.sym} 520 1390 0 0 {name=l129 lab=r9}
 C {lab_pin.sym} 500 1360 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 780 1360 0 0 {name=R10 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1360 0 0 {name=R10 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 780 1330 0 0 {name=l131 lab=r9}
 C {lab_pin.sym} 780 1390 0 0 {name=l132 lab=r10}
 C {lab_pin.sym} 760 1360 0 0 {name=l133 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1040 1360 0 0 {name=R11 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1360 0 0 {name=R11 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 1330 0 0 {name=l134 lab=r10}
 C {lab_pin.sym} 1040 1390 0 0 {name=l135 lab=r11}
 C {lab_pin.sym} 1020 1360 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1300 1360 0 0 {name=R12 L=26600 model=res_xhigh_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1300 1360 0 0 {name=R12 L=5324 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 1330 0 0 {name=l137 lab=r11}
 C {lab_pin.sym} 1300 1390 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 1280 1360 0 0 {name=l139 lab=VSS}
