@@ -272,3 +272,14 @@ C {lab_pin.sym} 1320 2750 0 0 {name=l181 lab=VGR}
 C {lab_pin.sym} 1320 2690 0 0 {name=l182 lab=mpg13}
 C {lab_pin.sym} 1280 2720 0 0 {name=l183 lab=VGR}
 C {lab_pin.sym} 1320 2720 0 0 {name=l184 lab=VBAT}
+T {CREF dummies for the gates of the two OTA load clamps on OUT, so the comparator kick sees the same capacitance on both inputs} 0 3000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3160 0 0 {name=MKD1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3190 0 0 {name=lkd1 lab=VSS}
+C {lab_pin.sym} 20 3130 0 0 {name=lkd2 lab=VSS}
+C {lab_pin.sym} -20 3160 0 0 {name=lkd3 lab=CREF}
+C {lab_pin.sym} 20 3160 0 0 {name=lkd4 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 3160 0 0 {name=MKD2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 3190 0 0 {name=lkd5 lab=VSS}
+C {lab_pin.sym} 280 3130 0 0 {name=lkd6 lab=VSS}
+C {lab_pin.sym} 240 3160 0 0 {name=lkd7 lab=CREF}
+C {lab_pin.sym} 280 3160 0 0 {name=lkd8 lab=VSS}
