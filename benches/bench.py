@@ -24,12 +24,11 @@ def figures(text):
     return found
 
 
-def deck(title, body, control, overrides=(), header=None):
+def deck(title, body, control, header=None):
     lines = [f"* {title}",
              f".include {header or os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += list(overrides)
     lines += [body.replace("$ROOT", str(ROOT)), ".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -43,6 +42,23 @@ def simulate(name, text, workdir):
     if result.returncode != 0 or re.search(r"^\s*Error|failed!", log, re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice failed, see {Path(workdir) / name}.log")
     return figures(result.stdout)
+
+
+def header(workdir, name, **settings):
+    """A copy of the sign-off header with its mismatch switch, temperature or supply replaced.
+
+    The kit evaluates some model parameters as the deck is read, so a later .temp line
+    does not move them; the header's own lines are replaced instead."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    patterns = {"mismatch": r"^\.param MC_MM_SWITCH=\S+$", "temp": r"^\.temp \S+$", "vdd": r"^\.param vdd=\S+$"}
+    lines = {"mismatch": ".param MC_MM_SWITCH={}", "temp": ".temp {}", "vdd": ".param vdd={}"}
+    for key, value in settings.items():
+        text, count = re.subn(patterns[key], lines[key].format(value), text, flags=re.MULTILINE)
+        if count != 1:
+            raise RuntimeError(f"the sign-off header has {count} lines for {key}, expected one")
+    path = Path(workdir) / name
+    path.write_text(text)
+    return path
 
 
 def fixture(name):

@@ -10,7 +10,6 @@ import bench
 END = 3.0e-3
 EARLIER = END - 0.5e-3
 UNTRIMMED_AT = 55e-6
-MISMATCH_ON = ".param MC_MM_SWITCH=1"
 
 
 def trim_code(levels, vdig):
@@ -76,27 +75,16 @@ def control():
     return lines
 
 
-def simulate(name, workdir, header=None, overrides=()):
+def simulate(name, workdir, header=None):
     body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
-    text = bench.deck(f"smivref calibration, {name}", body, control(), overrides, header)
+    text = bench.deck(f"smivref calibration, {name}", body, control(), header=header)
     return bench.simulate(name, text, workdir)
-
-
-def mismatch_free_header(workdir):
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if MISMATCH_ON in text:
-        text = text.replace(MISMATCH_ON, ".param MC_MM_SWITCH=0")
-    elif ".param MC_MM_SWITCH=0" not in text:
-        raise RuntimeError("the header sets no mismatch switch")
-    path = Path(workdir) / "header_nominal.spice"
-    path.write_text(text)
-    return path
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     sample = simulate("sample", workdir)
-    nominal = simulate("nominal", workdir, header=mismatch_free_header(workdir))
+    nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
 import calibrate
 
-TRIM_CONDITIONS = (".temp 37", ".param vdd=3.0")
+TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
 
 
 def box_tempco_ppm(temps, vrefs):
@@ -52,9 +52,9 @@ def dac_lines(code):
 
 def sweep(kind, code, workdir):
     if kind == "line":
-        overrides, analysis = (), "dc vbat 2.4 4.2 0.1"
+        header, analysis = None, "dc vbat 2.4 4.2 0.05"
     else:
-        overrides, analysis = TRIM_CONDITIONS, "dc temp 0 70 5"
+        header, analysis = bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS), "dc temp 0 70 1"
     inputs = ["0"] * 4 + ["vdig" if line else "0" for line in dac_lines(code)]
     body = "\n".join([
         "vbat vbat 0 3.0",
@@ -63,7 +63,7 @@ def sweep(kind, code, workdir):
         "cload vref 0 2p",
     ])
     control = [analysis, "wrdata sweep.txt v(vref)"]
-    bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, overrides), workdir)
+    bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, header=header), workdir)
     rows = read_table(Path(workdir) / "sweep.txt")
     if min(vref for _, vref in rows) < 1.0:
         raise RuntimeError(f"{kind}: the core is not running at every point (vref below 1 V)")
@@ -75,7 +75,7 @@ def main(argv):
         sys.exit("usage: sweep.py line|tempco")
     kind = argv[1]
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    trimmed = calibrate.simulate("trim", workdir, overrides=TRIM_CONDITIONS)
+    trimmed = calibrate.simulate("trim", workdir, header=bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
     code = calibrate.trim_code([trimmed[f"bit{bit}"] for bit in range(6)], trimmed["vdig"])
     rows = sweep(kind, code, workdir)
     print(f"code = {code}")

@@ -64,7 +64,7 @@ Findings on the plan
      - serious
      - All lines low decode to mid-scale, the register resets to mid-scale,
        and each up shifter is imbalanced so that it powers up low.
-     - ``powerup_no_vdig`` and ``powerup_reset_held``
+     - ``powerup_no_vdig`` and ``powerup_reset_held`` (rows of the powerup bench)
    * - The residual offset budget did not close at slow_cold
      - slow_cold. A 9.2 nA tail and a comparator with 3.2 mV sigma gave
        0.61 mV.
@@ -78,12 +78,12 @@ Findings on the plan
      - serious
      - NMOS loads in strong inversion, at most 2 mV sigma, and a DAC range
        of at least 4 sigma.
-     - ``block_ota`` bench, offset over 16 samples against the DAC range
+     - ``ota_offset_sigma`` and ``dac_range`` (block benches of the OTA and DAC)
    * - A dead core could be calibrated
      - VBAT ramped over 20 ms with START at 4 ms, when VBAT is at 0.5 V.
      - minor
      - START waits for READY.
-     - ``powerup_slow_ramp``
+     - The slow-ramp case of the powerup bench, whose calibration must finish
    * - CLK stopping in mid-calibration left SW open
      - VG drifts by about 21 mV/ms.
      - minor
@@ -149,8 +149,8 @@ Cases from a second reading
        calibration, and VREF stays untrimmed.
      - serious
      - An early edge is kept and calibration begins when READY rises.
-     - ``startup_time`` (START at 4 ms comes before READY at typical) and
-       ``powerup_slow_ramp``. Logic bench pending.
+     - ``startup_time``, where START at 4 ms comes before READY, and the
+       slow-ramp case of the powerup bench. Logic bench pending.
    * - No sign-off run covered the drawn core
      - A layout that moves one R2a unit into R2b passes every row on the
        schematics.
@@ -164,7 +164,7 @@ Cases from a second reading
      - serious
      - The half step follows the calibration state. Each trial level lies
        half a step below the level of the same code after calibration.
-     - ``offset_residual`` and the ``block_ota_dac`` bench
+     - ``offset_residual`` and ``dac_half_step``
    * - Decision noise of the OTA exceeds its budget
      - Shot noise of the 12 nA input devices over a 15 us integration gives
        64 uV rms at the input, 0.26 mV at 4 sigma, which transient runs

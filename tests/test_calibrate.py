@@ -58,12 +58,20 @@ def test_figures_rejects_an_empty_value_and_a_repeat():
         bench.figures("figure vref = high\n")
 
 
-def test_mismatch_free_header(tmp_path, monkeypatch):
+def test_header_replaces_its_own_lines(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    header.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n")
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=3\n.temp 0\n.param vdd=2.4\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    text = calibrate.mismatch_free_header(tmp_path).read_text()
-    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
-    header.write_text(".option seed=3\n")
+    text = bench.header(tmp_path, "out.spice", mismatch=0, temp=37, vdd=3.0).read_text()
+    assert text == ".param MC_MM_SWITCH=0\n.option seed=3\n.temp 37\n.param vdd=3.0\n"
+    assert header.read_text().startswith(".param MC_MM_SWITCH=1")
+
+
+def test_header_fails_on_a_missing_line(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=3\n.temp 0\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(RuntimeError):
-        calibrate.mismatch_free_header(tmp_path)
+        bench.header(tmp_path, "out.spice", mismatch=0)
+    with pytest.raises(RuntimeError):
+        bench.header(tmp_path, "out.spice", vdd=3.0)
