@@ -1,9 +1,5 @@
 * smivref with its calibration logic in co-simulation, as a bench fixture
 
-* ngspice cuts trtol to 1 for event-driven devices, which multiplies the steps of the long
-* analog settling; the logic changes only on clock and comparator edges, so the default is kept
-.options xtrtol=7
-
 .subckt smivref_chip VBAT VSS VDIG VREF CLK RST_N START READY DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 xanalog VBAT VSS VDIG VREF HOLD_B SHORT_B EQ_B STROBE_B

@@ -51,18 +51,22 @@ def dac_lines(code):
 
 
 def sweep(kind, code, workdir):
+    # the supply is ramped in a transient: a DC sweep at slow_cold fell into the
+    # zero-current and high-current states between points
     if kind == "line":
-        header, analysis = None, "dc vbat 2.4 4.2 0.05"
+        header, supply = None, "vbat vbat 0 pwl(0 2.4 2m 2.4 20m 4.2)"
+        analysis = ["tran 10u 20m", "let supply = v(vbat)", "setscale supply"]
     else:
-        header, analysis = bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS), "dc temp 0 70 1"
+        header, supply = bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS), "vbat vbat 0 3.0"
+        analysis = ["dc temp 0 70 1"]
     inputs = ["0"] * 4 + ["vdig" if line else "0" for line in dac_lines(code)]
     body = "\n".join([
-        "vbat vbat 0 3.0",
+        supply,
         "vdig vdig 0 {vdig}",
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
     ])
-    control = [analysis, "wrdata sweep.txt v(vref)"]
+    control = analysis + ["wrdata sweep.txt v(vref)"]
     bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, header=header), workdir)
     rows = read_table(Path(workdir) / "sweep.txt")
     if min(vref for _, vref in rows) < 1.0:
