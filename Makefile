@@ -33,8 +33,5 @@ test: all
 	@cat signoff/pending
 	signoff run signoff/smivref.toml
 
-plots: all
-	signoff sim signoff/smivref.toml tempco --corner typical
-	signoff sim signoff/smivref.toml line --corner typical
-	signoff sim signoff/smivref.toml startup --corner typical
+plots:
 	python3 doc/plots.py

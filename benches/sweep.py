@@ -69,8 +69,8 @@ def sweep(kind, code, workdir):
     control = analysis + ["wrdata sweep.txt v(vref)"]
     bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, header=header), workdir)
     rows = read_table(Path(workdir) / "sweep.txt")
-    if min(vref for _, vref in rows) < 1.0:
-        raise RuntimeError(f"{kind}: the core is not running at every point (vref below 1 V)")
+    if not all(1.0 < vref < 1.5 for _, vref in rows):
+        raise RuntimeError(f"{kind}: the core is not in its running state at every point (vref outside 1 to 1.5 V)")
     return rows
 
 

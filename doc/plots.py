@@ -1,4 +1,4 @@
-"""Datasheet curves from the typical-corner runs of `make plots`; writes the PNG files beside this script."""
+"""Datasheet curves from the typical-corner runs of the last whole sign-off run; writes the PNG files beside this script."""
 
 import sys
 from pathlib import Path
@@ -9,15 +9,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "signoff"
 HERE = Path(__file__).resolve().parent
+DEFAULT_RUNS = HERE.parent / "build" / "signoff" / "smivref" / "spec"
 
 
-def run_folder(bench, pattern):
-    found = sorted((RUNS / f"smivref.sim.{bench}" / "spec" / bench).glob(pattern))
+def run_folder(runs, bench, pattern):
+    found = sorted((runs / bench).glob(pattern))
     if not found:
-        sys.exit(f"plots: no run of bench {bench} matches {pattern}; run 'make plots' first")
+        sys.exit(f"plots: no run of bench {bench} matches {pattern} under {runs}; run 'make test' first")
     return found
 
 
@@ -39,21 +38,24 @@ def figure(name, xlabel, ylabel, note):
 
 
 def main():
+    if len(sys.argv) > 2:
+        sys.exit("usage: plots.py [spec folder of a signoff run]")
+    runs = Path(sys.argv[1]) if len(sys.argv) == 2 else DEFAULT_RUNS
     plt.figure(figsize=(5, 3.2))
-    temps, (vref,) = table(run_folder("tempco", "typical*")[0] / "sweep.txt", 1)
+    temps, (vref,) = table(run_folder(runs, "tempco", "typical*")[0] / "sweep.txt", 1)
     plt.plot(temps, vref * 1e3)
     figure("vref_temperature.png", "temperature (C)", "VREF (mV)",
            "schematic, tempco bench, typical corner, 3.0 V, trimmed at 37 C")
 
     plt.figure(figsize=(5, 3.2))
-    for folder in run_folder("line", "typical_temp_*"):
+    for folder in run_folder(runs, "line", "typical_temp_*"):
         vbat, (vref,) = table(folder / "sweep.txt", 1)
         plt.plot(vbat, vref * 1e3, label=folder.name.split("_")[-1] + " C")
     plt.legend()
     figure("vref_supply.png", "VBAT (V)", "VREF (mV)", "schematic, line bench, typical corner, trimmed at 37 C")
 
     plt.figure(figsize=(5, 3.2))
-    time, (vbat, vref, ready, done) = table(run_folder("startup", "typical")[0] / "startup.txt", 4)
+    time, (vbat, vref, ready, done) = table(run_folder(runs, "startup", "typical")[0] / "startup.txt", 4)
     for trace, label in ((vbat, "VBAT"), (vref, "VREF"), (ready, "READY"), (done, "DONE")):
         plt.plot(time * 1e3, trace, label=label)
     plt.legend(fontsize=7)
