@@ -36,7 +36,7 @@ Every figure below comes from simulation of the schematics (xschem netlists with
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| VREF after calibration | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2196 V | 1.2070 V | 1.2349 V | calibrate | met |
+| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2196 V | 1.2070 V | 1.2349 V | calibrate | met |
 | Supply current, clock stopped | at most 300 nA | 159 nA | 120 nA | 224 nA | calibrate | met |
 | Clocks from START to DONE | at most 10 | 7.7 | 7.7 | 7.7 | calibrate | met |
 | Start-up from a 100 us ramp to within 1% | at most 20 ms | 1.73 ms | 3.94 ms | 0.70 ms | startup | met |
@@ -49,7 +49,7 @@ Every figure below comes from simulation of the schematics (xschem netlists with
 
 (1) From an earlier whole run of the same configuration. In the last run the DC temperature sweep fell into the high-current or zero-current state between points after trims to other codes, so the row is open.
 
-The calibration sequence runs and finishes in every run, but its decisions follow the comparator's strobe kick rather than the OTA's residual current, so the trim does not reach its accuracy. The open items, with their reasons, are in `signoff/pending`.
+The calibration sequence runs and finishes within 9 clocks in every run except three fast_hot samples, which stop on a time reversal reported by the Icarus co-simulation. Its decisions follow the comparator's strobe kick rather than the OTA's residual current, so the trim does not reach its accuracy. The open items, with their reasons, are in `signoff/pending`.
 
 ## Use
 
@@ -63,6 +63,7 @@ listed in `signoff/pending` with their reasons.
 |---|---|
 | `make sim` | builds the netlists and the logic, then runs the calibrate bench at the typical corner and prints VREF, the trim code and the supply current |
 | `make test` | what CI runs: the build, the unit tests of the measurement code, and `signoff run signoff/smivref.toml` |
+| `make plots` | redraws the datasheet curves in `doc/` from the typical-corner runs of the last `make test` |
 
 ## Files
 
