@@ -15,7 +15,7 @@ cgate vg vbat 15p
 xpair tail inp inn dp dn smivref_inpair
 xload vbat 0 dp dn out smivref_ota_load
 xdac vbat 0 vg 0 0 0 0 0 0 hold dp dn smivref_trimdac
-xhold vbat 0 vg out a b inp cref vgr rpl hold short eq smivref_hold
+xhold vbat 0 vg out a b inp cref vgr rpl hold short eq nr smivref_hold
 ccomp1 out 0 45f
 ccomp2 cref 0 45f
 

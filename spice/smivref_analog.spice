@@ -12,8 +12,8 @@ xmirror VBAT VG VREF TOP2 TAIL RPL SNS smivref_mirror
 xota VBAT VSS VG TAIL INP A OUT DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 HOLD smivref_ota
 
 * offset calibration
-xhold VBAT VSS VG OUT A B INP CREF VGR RPL HOLD SHORT EQ smivref_hold
-xcomp VBAT VSS STROBE OUT CREF DEC RDY smivref_comp
+xhold VBAT VSS VG OUT A B INP CREF VGR RPL HOLD SHORT EQ NR smivref_hold
+xcomp VBAT VSS HOLD EQ STROBE OUT CREF VGR NR DEC RDY smivref_comp
 
 xstartup VBAT VSS VG SNS READY smivref_startup
 

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -330 0 0 {name=p10 lab=RPL}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=HOLD}
 C {iopin.sym} -400 -270 0 0 {name=p12 lab=SHORT}
 C {iopin.sym} -400 -240 0 0 {name=p13 lab=EQ}
+C {iopin.sym} -400 -210 0 0 {name=p14 lab=NR}
 T {HOLD high opens SW and runs the replica, SHORT high moves INP from B to A, EQ high ties OUT and CREF to VGR} 0 -720 0 0 0.25 0.25 {}
 T {control complements} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 60 0 0 {name=MPHOLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -147,15 +148,15 @@ C {lab_pin.sym} 760 1600 0 0 {name=l91 lab=EQ}
 C {lab_pin.sym} 800 1600 0 0 {name=l92 lab=VSS}
 T {CREF dummies for the load OUT sees from SW and the OTA output drains} 0 1760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1920 0 0 {name=MDSWP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 0 {name=l93 lab=CREF}
+C {lab_pin.sym} 20 1950 0 0 {name=l93 lab=VGR}
 C {lab_pin.sym} 20 1890 0 0 {name=l94 lab=CREF}
-C {lab_pin.sym} -20 1920 0 0 {name=l95 lab=VBAT}
+C {lab_pin.sym} -20 1920 0 0 {name=l95 lab=HOLD}
 C {lab_pin.sym} 20 1920 0 0 {name=l96 lab=VBAT}
-T {copy of SW, held off} -20 1965 0 0 0.15 0.15 {}
+T {copy of SW from CREF to VGR, switched with SW, so CREF has its junctions, leakage and HOLD coupling} -20 1965 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 1920 0 0 {name=MDSWN L=0.5 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 1890 0 0 {name=l97 lab=CREF}
+C {lab_pin.sym} 280 1890 0 0 {name=l97 lab=VGR}
 C {lab_pin.sym} 280 1950 0 0 {name=l98 lab=CREF}
-C {lab_pin.sym} 240 1920 0 0 {name=l99 lab=VSS}
+C {lab_pin.sym} 240 1920 0 0 {name=l99 lab=HOLDB}
 C {lab_pin.sym} 280 1920 0 0 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1920 0 0 {name=MDOP L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 0 {name=l101 lab=CREF}
@@ -188,7 +189,7 @@ C {lab_pin.sym} 280 2210 0 0 {name=l117 lab=NR}
 C {lab_pin.sym} 280 2270 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 240 2240 0 0 {name=l119 lab=NR}
 C {lab_pin.sym} 280 2240 0 0 {name=l120 lab=VSS}
-T {diode, strong inversion} 240 2285 0 0 0.15 0.15 {}
+T {diode, strong inversion; NR also biases the comparator preamplifier, which therefore runs only while HOLD is high} 240 2285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2240 0 0 {name=MNC L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 2210 0 0 {name=l121 lab=VGR}
 C {lab_pin.sym} 540 2270 0 0 {name=l122 lab=VSS}
