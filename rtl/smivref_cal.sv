@@ -90,15 +90,16 @@ module smivref_cal (
     else
       strobe_en <= (state == SETUP || state == RUN) && !last;
 
-  // the comparator is released as soon as it has decided, so that its reset kick lands
-  // while the output and CREF are still equalized, not at the start of integration
+  // RDY seen in this CLK high phase
   always_ff @(posedge cmp_rdy or negedge clk)
     if (!clk)
       decided <= 1'b0;
     else
       decided <= 1'b1;
 
-  assign strobe = clk & strobe_en & ~decided;
+  // the strobe lasts the whole CLK high phase, because the comparator holds DEC and RDY
+  // until its strobe falls; releasing it on RDY would clear DEC while the register reads it
+  assign strobe = clk & strobe_en;
 
   // equalize for the rest of CLK high once the comparator has decided
   assign equalize = clk & hold & (decided | ~strobe_en);
