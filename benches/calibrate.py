@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
+import handshake
 
 END = 3.0e-3
 EARLIER = END - 0.5e-3
@@ -44,13 +45,20 @@ def settle_pct(at_ready, at_release, at_strobe):
     return 100 * abs(at_strobe - at_release) / abs(step)
 
 
-def control():
+def handshake_margin(path):
+    """Smallest handshake margin in ns of a run, from the CLK, DEC and RDY waveforms it wrote."""
+    times, (clk, dec, rdy) = handshake.read_columns(path, 3)
+    return handshake.handshake_ns(handshake.strobes(times, clk, dec, rdy, 0.5 * max(clk)))
+
+
+def control(name):
     # measure names must differ from node names, or the measure replaces the node's vector
-    nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.rdy_b) i(vbat)"
+    nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
     lines = [f"save {nodes}",
              f"tran 0.5u {END} 0 10u",
+             f"wrdata {name}_handshake v(clk) v(xchip.dec_b) v(xchip.rdy_b)",
              "let vhalf = 0.5 * mean(v(vdig))",
              "let load = v(xchip.xanalog.xota.dp) - v(xchip.xanalog.xota.dn)",
              f"meas tran vref_untrimmed find v(vref) at={UNTRIMMED_AT}",
@@ -77,7 +85,7 @@ def control():
 
 def simulate(name, workdir, header=None):
     body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
-    text = bench.deck(f"smivref calibration, {name}", body, control(), header=header)
+    text = bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
     return bench.simulate(name, text, workdir)
 
 
@@ -98,6 +106,7 @@ def main():
         "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
         "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
+        "handshake_ns": handshake_margin(workdir / "sample_handshake"),
     }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
