@@ -27,13 +27,16 @@ xota vbat 0 vg tail inp a out 0 0 0 0 0 0 hold smivref_ota
 * hold cell with the input short on A; B sits on A
 xhold vbat 0 vg out a a ina cref vgr rpl hold short equalize nr smivref_hold
 
-* input error: during the operating point a bench loop finds the input that holds OUT at VGR,
-* the transients then apply that input plus or minus the error
-bin inp ina v = v(loop)*0.02*tanh(5e4*(v(vgr)-v(out))) + v(offset)
+* input error: during the operating point a bench loop finds the input that holds OUT at VGR, and the
+* transients apply that input plus or minus 100 uV for three strobes and plus or minus 6 mV for the
+* fourth, as at the MSB; the large step comes in the third equalize
+bin inp ina v = v(loop)*0.02*tanh(5e4*(v(vgr)-v(out))) + v(offset) + v(large)*v(step)
 vloop loop 0 0
 voffset offset 0 0
+vlarge large 0 0
+vstep step 0 pwl(0 0 {tfirst+2.5*tclk+1u} 0 {tfirst+2.5*tclk+1.1u} 1)
 
-xcomp vbat 0 hold equalize strobe out cref vgr nr dec rdy smivref_comp
+xcomp vbat 0 equalize strobe out cref nr dec rdy smivref_comp
 
 * logic timing in kit gates on VDIG: CLK falls at tfirst and starts the first integration; the strobe
 * follows CLK from the first strobe on, and equalize runs in CLK high once RDY is seen, and before the
@@ -77,22 +80,26 @@ set zero = "$&zero_uv"
 alter vloop dc=0
 alter vrun dc=1
 
-* three strobes of each sign at two step limits; tran ends just after the third CLK fall
+* four strobes of each sign at two step limits; tran ends just after the fourth CLK fall
 let offset = $zero*1e-6 + 100e-6
 alter voffset dc=$&offset
-tran 10n 97.6u 0 2u
+alter vlarge dc=5.9e-3
+tran 10n 128.1u 0 2u
 wrdata decision_positive_2u v(clk) v(dec_d) v(rdy_d)
 let offset = $zero*1e-6 - 100e-6
 alter voffset dc=$&offset
-tran 10n 97.6u 0 2u
+alter vlarge dc=-5.9e-3
+tran 10n 128.1u 0 2u
 wrdata decision_negative_2u v(clk) v(dec_d) v(rdy_d)
 let offset = $zero*1e-6 + 100e-6
 alter voffset dc=$&offset
-tran 10n 97.6u 0 0.2u
+alter vlarge dc=5.9e-3
+tran 10n 128.1u 0 0.2u
 wrdata decision_positive_0.2u v(clk) v(dec_d) v(rdy_d)
 let offset = $zero*1e-6 - 100e-6
 alter voffset dc=$&offset
-tran 10n 97.6u 0 0.2u
+alter vlarge dc=-5.9e-3
+tran 10n 128.1u 0 0.2u
 wrdata decision_negative_0.2u v(clk) v(dec_d) v(rdy_d)
 .endc
 .end
