@@ -2,11 +2,13 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ("spice/smivref_ota.spice", "spice/smivref_analog.spice")
+LOGIC = ROOT / "build" / "logic" / "smivref_cal.vvp"
 CLOCK_PERIOD = 30.517578e-6
 FIGURE = re.compile(r"^figure (\w+) = (\S*)$", re.MULTILINE)
 
@@ -33,7 +35,20 @@ def deck(title, body, control, header=None):
     return "\n".join(lines)
 
 
+def place_logic(text, workdir):
+    """Copy the logic image beside a deck that co-simulates it.
+
+    ngspice lowercases the d_cosim model line, so an absolute path with capitals
+    points nowhere; the deck names the image relative to its run folder."""
+    if LOGIC.name not in text:
+        return
+    if not LOGIC.is_file():
+        raise RuntimeError(f"{LOGIC} is missing; run 'make logic' first")
+    shutil.copyfile(LOGIC, Path(workdir) / LOGIC.name)
+
+
 def simulate(name, text, workdir):
+    place_logic(text, workdir)
     path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)

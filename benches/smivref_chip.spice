@@ -14,7 +14,7 @@ ain [CLK RST_N START READY DEC_B RDY_B] [d_clk d_rst_n d_start d_ready d_dec d_r
 alogic [d_clk d_rst_n d_start d_ready d_dec d_rdy]
 + [d_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_hold d_short d_eq d_strobe
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] smivref_cal
-.model smivref_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/smivref_cal.vvp"]
+.model smivref_cal d_cosim simulation="ivlng" sim_args=["smivref_cal.vvp"]
 
 * logic outputs, each through a kit buffer on VDIG
 aout [d_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_hold d_short d_eq d_strobe
