@@ -1,5 +1,6 @@
 * logic co-simulation from a run folder whose path has capitals
-vdig vdig 0 1.8
+.param vdig=1.8
+vdig vdig 0 {vdig}
 vclk clk_raw 0 pulse(0 1.8 20u 20n 20n 15.24u 30.52u)
 rclk clk_raw clk 1k
 vrst rst_raw 0 pwl(0 0 5u 0 5.02u 1.8)
