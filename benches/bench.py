@@ -54,7 +54,7 @@ def simulate(name, text, workdir):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(workdir) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|failed!", log, re.MULTILINE):
+    if result.returncode != 0 or re.search(r"^\s*Error|failed!|Unable to open", log, re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice failed, see {Path(workdir) / name}.log")
     return figures(result.stdout)
 

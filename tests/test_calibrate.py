@@ -75,3 +75,12 @@ def test_header_fails_on_a_missing_line(tmp_path, monkeypatch):
         bench.header(tmp_path, "out.spice", mismatch=0)
     with pytest.raises(RuntimeError):
         bench.header(tmp_path, "out.spice", vdd=3.0)
+
+
+def test_simulate_fails_when_the_logic_image_is_not_opened(tmp_path, monkeypatch):
+    # a deck whose co-simulated logic can't be opened must not pass as a run without logic
+    deck = "\n".join(["* no logic", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+                      "echo /x/smivref_cal.vvp: Unable to open input file.", ".endc", ".end", ""])
+    monkeypatch.setattr(bench, "LOGIC", tmp_path / "none.vvp")
+    with pytest.raises(RuntimeError):
+        bench.simulate("nologic", deck, tmp_path)
