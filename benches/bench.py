@@ -76,5 +76,13 @@ def header(workdir, name, **settings):
     return path
 
 
+def mismatch():
+    """True when the sign-off header draws a mismatch sample."""
+    found = re.findall(r"^\.param MC_MM_SWITCH=(\S+)$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise RuntimeError(f"the sign-off header has no single mismatch switch: {found}")
+    return found[0] == "1"
+
+
 def fixture(name):
     return (ROOT / "benches" / name).read_text()

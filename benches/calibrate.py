@@ -84,21 +84,30 @@ def simulate(name, workdir, header=None):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     sample = simulate("sample", workdir)
-    nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],
-        "vref_nominal": nominal["vref_end"],
-        "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
-        "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
         "offset_uv": abs(sample["vb"] - sample["va"]) * 1e6,
         "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
         "ivbat_na": abs(sample["ibat"]) * 1e9,
         "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
-        "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
         "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
     }
+
+    # the error against the mismatch-free part is judged at the typical corner only
+    if os.environ.get("SIGNOFF_CORNER") == "typical":
+        if bench.mismatch():
+            nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
+        else:
+            nominal = sample
+        results.update({
+            "vref_nominal": nominal["vref_end"],
+            "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
+            "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
+            "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
+        })
+
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,13 +1,13 @@
-* smivref calibration testbench: the part at the corner's supply, START at 60 us, CLK stopped at 420 us
-.param tclk=30.517578u tstart=60u tstop=420u
+* smivref calibration testbench: the part at the corner's supply, START at 60 us, CLK stopped after 13 clocks
+.param tclk=30.517578u tstart=60u clocks=13
 
 vbat vbat 0 {vdd}
 vdig vdig 0 {vdig}
 
 * host drive: 1 kohm source, 20 ns edges, stopped once calibration is over
-vclkraw clkraw 0 pulse(0 {vdig} 20u 20n 20n {tclk/2-20n} {tclk})
-bclk clkgate 0 v = time < {tstop} ? v(clkraw) : 0
-rclk clkgate clk 1k
+* a counted pulse train leaves no breakpoints after the last clock, so the settling takes long steps
+vclkraw clkraw 0 pulse(0 {vdig} 20u 20n 20n {tclk/2-20n} {tclk} {clocks})
+rclk clkraw clk 1k
 cclk clk 0 20f
 * a reset pulse after the operating point, so that the registers see an edge
 vrst rst_raw 0 pwl(0 {vdig} 2u {vdig} 2.02u 0 10u 0 10.02u {vdig})

@@ -84,3 +84,18 @@ def test_simulate_fails_when_the_logic_image_is_not_opened(tmp_path, monkeypatch
     monkeypatch.setattr(bench, "LOGIC", tmp_path / "none.vvp")
     with pytest.raises(RuntimeError):
         bench.simulate("nologic", deck, tmp_path)
+
+
+def test_mismatch_reads_the_header_switch(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    header.write_text(".param MC_MM_SWITCH=1\n.temp 37\n")
+    assert bench.mismatch()
+    header.write_text(".param MC_MM_SWITCH=0\n.temp 37\n")
+    assert not bench.mismatch()
+    header.write_text(".temp 37\n")
+    with pytest.raises(RuntimeError):
+        bench.mismatch()
+    header.write_text(".param MC_MM_SWITCH=on\n")
+    with pytest.raises(RuntimeError):
+        bench.mismatch()
