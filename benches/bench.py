@@ -76,6 +76,18 @@ def header(workdir, name, **settings):
     return path
 
 
+def read_wrdata(path, count):
+    """Time and COUNT signals from a wrdata file, which repeats the time before every signal."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != 2 * count for row in rows):
+        raise ValueError(f"{path}: expected {2 * count} columns on every line")
+    values = [[float(field) for field in row] for row in rows]
+    times = [row[0] for row in values]
+    return times, [[row[2 * signal + 1] for row in values] for signal in range(count)]
+
+
 def mismatch():
     """True when the sign-off header draws a mismatch sample."""
     found = re.findall(r"^\.param MC_MM_SWITCH=(\S+)$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
 
 END = 3.0e-3
+STATE_NODES = ("vg", "a", "b", "e8", "top2", "tail")
 EARLIER = END - 0.5e-3
 UNTRIMMED_AT = 55e-6
 
@@ -49,6 +50,7 @@ def control():
     nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.rdy_b) i(vbat)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
+    nodes += "".join(f" v(xchip.xanalog.{node})" for node in STATE_NODES)
     lines = [f"save {nodes}",
              f"tran 0.5u {END} 0 10u",
              "let vhalf = 0.5 * mean(v(vdig))",
@@ -68,8 +70,10 @@ def control():
              "meas tran load_release find load at=$&t_release",
              "meas tran load_strobe find load at=$&t_strobe"]
     lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}" for bit in range(6)]
+    lines += [f"meas tran state_{node} find v(xchip.xanalog.{node}) at={END}" for node in STATE_NODES]
     names = ["vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb", "ibat",
              "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
+    names += [f"state_{node}" for node in STATE_NODES]
     lines += [f'echo "figure {name} = $&{name}"' for name in names]
     lines += ["let vdig_level = mean(v(vdig))", 'echo "figure vdig = $&vdig_level"']
     return lines

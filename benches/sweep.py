@@ -9,6 +9,9 @@ import bench
 import calibrate
 
 TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
+TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
+SETTLE = 2e-3
+SETTLED = 100e-6
 
 
 def box_tempco_ppm(temps, vrefs):
@@ -25,6 +28,13 @@ def line_shift_pct(vrefs, nominal):
     if not vrefs or nominal <= 0:
         raise ValueError("line shift needs vref values and a positive nominal vref")
     return (max(vrefs) - min(vrefs)) / nominal * 100
+
+
+def running(vref, ibat, trimmed_vref, trimmed_ibat):
+    """The core is in the state it was trimmed in: VREF within 5% and the supply current within a factor of 2."""
+    if trimmed_vref <= 0 or trimmed_ibat <= 0:
+        raise ValueError("the trimmed part's vref and supply current must be positive")
+    return abs(vref / trimmed_vref - 1) < 0.05 and 0.5 < abs(ibat) / trimmed_ibat < 2
 
 
 def read_table(path):
@@ -50,28 +60,62 @@ def dac_lines(code):
     return lines
 
 
-def sweep(kind, code, workdir):
-    # the supply is ramped in a transient: a DC sweep at slow_cold fell into the
-    # zero-current and high-current states between points
-    if kind == "line":
-        header, supply = None, "vbat vbat 0 pwl(0 2.4 2m 2.4 20m 4.2)"
-        analysis = ["tran 10u 20m", "let supply = v(vbat)", "setscale supply"]
-    else:
-        header, supply = bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS), "vbat vbat 0 3.0"
-        analysis = ["dc temp 0 70 1"]
+def trimmed_part(code, state, supply):
+    """The analog top after DONE at a trim code, started from the trimmed state's node voltages.
+
+    A plain operating point, even with node hints, found the zero-current state at some
+    temperatures; the core nodes are therefore held at the trimmed state for the operating
+    point and released in the transient that follows."""
     inputs = ["0"] * 4 + ["vdig" if line else "0" for line in dac_lines(code)]
-    body = "\n".join([
+    held = " ".join(f"v(xanalog.{node})={state[node]:.6g}" for node in calibrate.STATE_NODES)
+    return "\n".join([
         supply,
         "vdig vdig 0 {vdig}",
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
+        f".ic {held} v(vref)={state['vref']:.6g}",
     ])
-    control = analysis + ["wrdata sweep.txt v(vref)"]
-    bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, header=header), workdir)
+
+
+def line(code, state, workdir):
+    # the supply is ramped in a transient: a DC sweep at slow_cold fell into the
+    # zero-current and high-current states between points
+    body = trimmed_part(code, state, "vbat vbat 0 pwl(0 2.4 2m 2.4 20m 4.2)")
+    control = ["tran 10u 20m", "let supply = v(vbat)", "setscale supply", "wrdata sweep.txt v(vref)"]
+    bench.simulate("line", bench.deck(f"line sweep at code {code}", body, control), workdir)
     rows = read_table(Path(workdir) / "sweep.txt")
     if not all(1.0 < vref < 1.5 for _, vref in rows):
-        raise RuntimeError(f"{kind}: the core is not in its running state at every point (vref outside 1 to 1.5 V)")
-    return rows
+        raise RuntimeError("line: the core is not in its running state at every point (vref outside 1 to 1.5 V)")
+    vrefs = [vref for _, vref in rows]
+    nominal = min(rows, key=lambda row: abs(row[0] - 3.0))[1]
+    return line_shift_pct(vrefs, nominal)
+
+
+def tempco(code, state, trimmed, workdir):
+    # each temperature is its own run from a header at that temperature, because the kit
+    # evaluates some parameters as the deck is read
+    vrefs = []
+    for temp in TEMPERATURES:
+        header = bench.header(workdir, f"header_{temp}.spice", temp=temp, vdd=3.0)
+        body = trimmed_part(code, state, "vbat vbat 0 3.0")
+        control = ["save v(vref) i(vbat)",
+                   f"tran 10u {SETTLE} 0 10u",
+                   f"meas tran vref find v(vref) at={SETTLE}",
+                   f"meas tran vref_earlier find v(vref) at={SETTLE - 0.5e-3}",
+                   f"meas tran ibat avg i(vbat) from={SETTLE - 0.2e-3} to={SETTLE}",
+                   'echo "figure vref = $&vref"', 'echo "figure vref_earlier = $&vref_earlier"',
+                   'echo "figure ibat = $&ibat"']
+        point = bench.simulate(f"tempco_{temp}", bench.deck(f"vref at {temp} C, code {code}", body, control,
+                                                            header=header), workdir)
+        if abs(point["vref"] - point["vref_earlier"]) > SETTLED:
+            raise RuntimeError(f"tempco: at {temp} C vref still moved by "
+                               f"{1e6 * abs(point['vref'] - point['vref_earlier']):.0f} uV in its last 0.5 ms")
+        if not running(point["vref"], point["ibat"], trimmed["vref_end"], abs(trimmed["ibat"])):
+            raise RuntimeError(f"tempco: at {temp} C the core left its running state "
+                               f"(vref {point['vref']:.4g} V, supply {abs(point['ibat']) * 1e9:.4g} nA)")
+        vrefs.append(point["vref"])
+        print(f"vref_{temp}c = {point['vref']:.6g}")
+    return box_tempco_ppm(TEMPERATURES, vrefs)
 
 
 def main(argv):
@@ -81,15 +125,13 @@ def main(argv):
     workdir = Path(os.environ["SIGNOFF_DIR"])
     trimmed = calibrate.simulate("trim", workdir, header=bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
     code = calibrate.trim_code([trimmed[f"bit{bit}"] for bit in range(6)], trimmed["vdig"])
-    rows = sweep(kind, code, workdir)
+    state = {node: trimmed[f"state_{node}"] for node in calibrate.STATE_NODES}
+    state["vref"] = trimmed["vref_end"]
     print(f"code = {code}")
     if kind == "line":
-        vrefs = [vref for _, vref in rows]
-        nominal = min(rows, key=lambda row: abs(row[0] - 3.0))[1]
-        print(f"vref_shift_pct = {line_shift_pct(vrefs, nominal):.6g}")
+        print(f"vref_shift_pct = {line(code, state, workdir):.6g}")
     else:
-        temps, vrefs = zip(*rows)
-        print(f"ppm_per_c = {box_tempco_ppm(temps, vrefs):.6g}")
+        print(f"ppm_per_c = {tempco(code, state, trimmed, workdir):.6g}")
 
 
 if __name__ == "__main__":

@@ -76,3 +76,16 @@ def test_dac_lines_invert_the_msb():
         sweep.dac_lines(64)
     with pytest.raises(ValueError):
         sweep.dac_lines(-1)
+
+
+def test_running_accepts_the_trimmed_state_and_refuses_the_others():
+    assert sweep.running(1.225, -160e-9, 1.22, 160e-9)
+    assert sweep.running(1.215, -180e-9, 1.22, 160e-9)
+    # the high-current state and the zero-current state
+    assert not sweep.running(2.95, -3e-6, 1.22, 160e-9)
+    assert not sweep.running(0.02, -1e-9, 1.22, 160e-9)
+    # right vref, current a factor of 2 off either way
+    assert not sweep.running(1.22, -330e-9, 1.22, 160e-9)
+    assert not sweep.running(1.22, -70e-9, 1.22, 160e-9)
+    with pytest.raises(ValueError):
+        sweep.running(1.22, 160e-9, 0, 160e-9)

@@ -9,7 +9,7 @@ C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=VG}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=SNS}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=READY}
-T {start-up pulls VG down while SNS is low, READY about 8 ms after the core current is sensed} 0 -700 0 0 0.2 0.2 {}
+T {start-up pulls VG down while SNS is low, READY 1.5 to 3.7 ms after VBAT reaches 2.4 V} 0 -700 0 0 0.2 0.2 {}
 T {long devices limit the crossbar current while SNS passes the threshold} -400 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -380 30 0 0 {name=l1 lab=DEAD}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 820 1230 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 780 1200 0 0 {name=l49 lab=LIVE}
 C {lab_pin.sym} 820 1200 0 0 {name=l50 lab=VSS}
 T {clamp} 850 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M9 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l51 lab=VG}
 C {lab_pin.sym} 1620 1230 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1580 1200 0 0 {name=l53 lab=GI}
 C {lab_pin.sym} 1620 1200 0 0 {name=l54 lab=VSS}
-T {injector, 1/19 of the bias, tens of nA out of VG} 1650 1180 0 0 0.2 0.2 {}
+T {injector, a quarter of the bias, so the core starts within 0.4 ms at slow_cold; a full copy of the bias overshoots VG at fast_hot and charges the delay at once} 1650 1180 0 0 0.2 0.2 {}
 T {SNS pull-down of about 1/600 of the bias while SNS is low, far below the 12.5 nA copy, and gone once SNS is high} 800 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1440 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 0 {name=l55 lab=SNS}
@@ -180,13 +180,7 @@ C {lab_pin.sym} 2020 720 0 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 720 0 0 {name=C2 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 690 0 0 {name=l127 lab=DLY}
 C {lab_pin.sym} 2400 750 0 0 {name=l128 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 720 0 0 {name=C3 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 690 0 0 {name=l129 lab=DLY}
-C {lab_pin.sym} 2800 750 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=C4 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 0 {name=l131 lab=DLY}
-C {lab_pin.sym} 2800 1230 0 0 {name=l132 lab=VSS}
-T {about 22 pF in all, so READY waits for the trim DAC reference to settle} 2830 1180 0 0 0.2 0.2 {}
+T {7.2 pF: READY about 2.5 ms after the core current is sensed at typical, once the loop has settled} 2830 1180 0 0 0.2 0.2 {}
 T {low threshold, then positive feedback from M21 snaps DLY to VBAT} 3200 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 0 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 0 {name=l133 lab=NDLY}
