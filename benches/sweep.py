@@ -10,7 +10,7 @@ import calibrate
 
 TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
-SETTLE = 2e-3
+SETTLE = 4e-3
 SETTLED = 100e-6
 
 
@@ -64,16 +64,16 @@ def trimmed_part(code, state, supply):
     """The analog top after DONE at a trim code, started from the trimmed state's node voltages.
 
     A plain operating point, even with node hints, found the zero-current state at some
-    temperatures; the core nodes are therefore held at the trimmed state for the operating
-    point and released in the transient that follows."""
+    temperatures; the mirror gate is therefore held at its trimmed value for the operating
+    point and released in the transient that follows. The PNP and resistor nodes are left
+    free, because their 37 C values are 70 mV off at 0 C."""
     inputs = ["0"] * 4 + ["vdig" if line else "0" for line in dac_lines(code)]
-    held = " ".join(f"v(xanalog.{node})={state[node]:.6g}" for node in calibrate.STATE_NODES)
     return "\n".join([
         supply,
         "vdig vdig 0 {vdig}",
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
-        f".ic {held} v(vref)={state['vref']:.6g}",
+        f".ic v(xanalog.vg)={state['vg']:.6g}",
     ])
 
 
@@ -100,10 +100,10 @@ def tempco(code, state, trimmed, workdir):
         body = trimmed_part(code, state, "vbat vbat 0 3.0")
         control = ["save v(vref) i(vbat)",
                    f"tran 10u {SETTLE} 0 10u",
-                   f"meas tran vref find v(vref) at={SETTLE}",
+                   f"meas tran vref_end find v(vref) at={SETTLE}",
                    f"meas tran vref_earlier find v(vref) at={SETTLE - 0.5e-3}",
                    f"meas tran ibat avg i(vbat) from={SETTLE - 0.2e-3} to={SETTLE}",
-                   'echo "figure vref = $&vref"', 'echo "figure vref_earlier = $&vref_earlier"',
+                   'echo "figure vref = $&vref_end"', 'echo "figure vref_earlier = $&vref_earlier"',
                    'echo "figure ibat = $&ibat"']
         point = bench.simulate(f"tempco_{temp}", bench.deck(f"vref at {temp} C, code {code}", body, control,
                                                             header=header), workdir)

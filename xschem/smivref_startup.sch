@@ -78,12 +78,12 @@ C {lab_pin.sym} 820 1230 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 780 1200 0 0 {name=l49 lab=LIVE}
 C {lab_pin.sym} 820 1200 0 0 {name=l50 lab=VSS}
 T {clamp} 850 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M9 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1200 0 0 {name=M9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 0 {name=l51 lab=VG}
 C {lab_pin.sym} 1620 1230 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 1580 1200 0 0 {name=l53 lab=GI}
 C {lab_pin.sym} 1620 1200 0 0 {name=l54 lab=VSS}
-T {injector, a quarter of the bias, so the core starts within 0.4 ms at slow_cold; a full copy of the bias overshoots VG at fast_hot and charges the delay at once} 1650 1180 0 0 0.2 0.2 {}
+T {injector, a copy of the whole bias, so the core starts within 0.4 ms at slow_cold; VREF overshoots to 2.5 V for 0.3 ms at fast_hot} 1650 1180 0 0 0.2 0.2 {}
 T {SNS pull-down of about 1/600 of the bias while SNS is low, far below the 12.5 nA copy, and gone once SNS is high} 800 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1440 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 0 {name=l55 lab=SNS}
@@ -181,10 +181,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 720 0 0 {name=C2 model=cap_mim_m3_1 W=60 
 C {lab_pin.sym} 2400 690 0 0 {name=l127 lab=DLY}
 C {lab_pin.sym} 2400 750 0 0 {name=l128 lab=VSS}
 T {7.2 pF: READY about 2.5 ms after the core current is sensed at typical, once the loop has settled} 2830 1180 0 0 0.2 0.2 {}
-T {low threshold, then positive feedback from M21 snaps DLY to VBAT} 3200 500 0 0 0.2 0.2 {}
+T {DLY carries no feedback: a pull-up that snapped DLY to VBAT made a latch that a 20 us step flipped as soon as DEAD released it} 3200 500 0 0 0.2 0.2 {}
+T {M24 opens the pull-up once READY is high, so the slow DLY ramp draws no crossbar current, and M25 restores NDLY while the core is dead} 3200 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 0 0 0 {name=M17 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 0 {name=l133 lab=NDLY}
-C {lab_pin.sym} 3220 -30 0 0 {name=l134 lab=VBAT}
+C {lab_pin.sym} 3220 -30 0 0 {name=l134 lab=PX}
 C {lab_pin.sym} 3180 0 0 0 {name=l135 lab=DLY}
 C {lab_pin.sym} 3220 0 0 0 {name=l136 lab=VBAT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 240 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -192,11 +193,16 @@ C {lab_pin.sym} 3220 210 0 0 {name=l137 lab=NDLY}
 C {lab_pin.sym} 3220 270 0 0 {name=l138 lab=VSS}
 C {lab_pin.sym} 3180 240 0 0 {name=l139 lab=DLY}
 C {lab_pin.sym} 3220 240 0 0 {name=l140 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=M21 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 0 {name=l141 lab=DLY}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=M24 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 0 {name=l141 lab=PX}
 C {lab_pin.sym} 2820 210 0 0 {name=l142 lab=VBAT}
-C {lab_pin.sym} 2780 240 0 0 {name=l143 lab=NDLY}
+C {lab_pin.sym} 2780 240 0 0 {name=l143 lab=READY}
 C {lab_pin.sym} 2820 240 0 0 {name=l144 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 -300 0 0 {name=M25 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 -270 0 0 {name=l201 lab=NDLY}
+C {lab_pin.sym} 2820 -330 0 0 {name=l202 lab=VBAT}
+C {lab_pin.sym} 2780 -300 0 0 {name=l203 lab=LIVE}
+C {lab_pin.sym} 2820 -300 0 0 {name=l204 lab=VBAT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 0 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 0 {name=l145 lab=READY}
 C {lab_pin.sym} 3620 -30 0 0 {name=l146 lab=VBAT}

@@ -1,0 +1,45 @@
+* smivref start-up and READY of the analog top from a 100 us battery ramp, at two step limits
+.include "$ROOT/spice/smivref_ota.spice"
+.include "$ROOT/spice/smivref_analog.spice"
+
+vbat vbat 0 pwl(0 0 100u {vdd})
+vdig vdig 0 {vdig}
+
+* logic lines low, as before the first calibration
+xanalog vbat 0 vdig vref 0 0 0 0 0 0 0 0 0 0 ready dec rdy smivref_analog
+
+xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cload vref 0 2p
+
+.control
+save v(vbat) v(vdig) v(vref) v(xanalog.ready)
+
+* long steps, then short ones; vectors stay with their own plot, so values pass as variables
+tran 2u 6m 0 20u uic
+let vready = 0.5 * mean(v(vdig))
+meas tran t_battery when v(vbat)=2.4 rise=1
+meas tran t_ready when v(xanalog.ready)=$&vready rise=1
+meas tran vref_ready find v(vref) at=$&t_ready
+meas tran vref_end find v(vref) at=6m
+let ready_ms = 1e3 * (t_ready - t_battery)
+let settled_pct = 100 * abs(vref_ready / vref_end - 1)
+set ready_long = $&ready_ms
+set settled_long = $&settled_pct
+
+tran 0.2u 6m 0 1u uic
+let vready = 0.5 * mean(v(vdig))
+meas tran t_battery when v(vbat)=2.4 rise=1
+meas tran t_ready when v(xanalog.ready)=$&vready rise=1
+meas tran vref_ready find v(vref) at=$&t_ready
+meas tran vref_end find v(vref) at=6m
+let ready_short = 1e3 * (t_ready - t_battery)
+let settled_short = 100 * abs(vref_ready / vref_end - 1)
+
+let ready_ms = max($ready_long, ready_short)
+let ready_step_ms = abs($ready_long - ready_short)
+let vref_ready_pct = max($settled_long, settled_short)
+echo "ready_ms = $&ready_ms"
+echo "ready_step_ms = $&ready_step_ms"
+echo "vref_ready_pct = $&vref_ready_pct"
+.endc
+.end
