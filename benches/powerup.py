@@ -9,7 +9,7 @@ import bench
 import calibrate
 
 CASES = {
-    "slow_ramp": ({"tramp": "20m"}, 28e-3),
+    "slow_ramp": ({"tramp": "20m", "clocks": 600}, 28e-3),
     "start_on_ready": ({"start_on_ready": 1}, 14e-3),
     "reset_held": ({"rst_on": 0}, 8e-3),
     "no_vdig": ({"vdig_on": 0}, 8e-3),

@@ -1,13 +1,14 @@
 * smivref power-up testbench: battery ramp, logic rail, reset and START set by parameters
 .param tclk=30.517578u
-.param vdig_on=1 rst_on=1 tramp=100u tstart=4m start_on_ready=0
+.param vdig_on=1 rst_on=1 tramp=100u tstart=4m start_on_ready=0 clocks=200
 
 vbat vbat 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 {vdig*vdig_on}
 
-* host: the clock runs from 3.8 ms, or from READY when START follows it, until DONE
-vclkraw clkraw 0 pulse(0 {vdig*vdig_on} 3.8m 20n 20n {tclk/2-20n} {tclk})
-vclkfree clkfree 0 pulse(0 {vdig*vdig_on} 50u 20n 20n {tclk/2-20n} {tclk})
+* host: the clock runs from 3.8 ms, or from 50 us when START follows READY, until DONE;
+* counted trains leave no breakpoints once they are over
+vclkraw clkraw 0 pulse(0 {vdig*vdig_on} 3.8m 20n 20n {tclk/2-20n} {tclk} {clocks})
+vclkfree clkfree 0 pulse(0 {vdig*vdig_on} 50u 20n 20n {tclk/2-20n} {tclk} {clocks})
 bclk clkgate 0 v = v(done) > {vdig/2} ? 0 : ({start_on_ready} > 0.5 ? v(clkfree) : v(clkraw))
 rclk clkgate clk 1k
 cclk clk 0 20f
