@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,9 +52,10 @@ def simulate(name, text, workdir):
     place_logic(text, workdir)
     path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
+    started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (Path(workdir) / f"{name}.log").write_text(log)
+    (Path(workdir) / f"{name}.log").write_text(log + f"\nbench: ngspice ran {time.monotonic() - started:.1f} s\n")
     if result.returncode != 0 or re.search(r"^\s*Error|failed!|Unable to open", log, re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice failed, see {Path(workdir) / name}.log")
     return figures(result.stdout)
