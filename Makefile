@@ -3,10 +3,13 @@ BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/smivref_*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/smivref_*.tcl))
 
-.PHONY: all netlist logic sim test plots clean
+.PHONY: all netlist logic layout layout-png sim test plots clean
 
-all: netlist logic
+all: netlist logic layout
 
 netlist: $(NETLISTS)
 
@@ -14,6 +17,15 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && $(XSCHEM) -o ../$(@D) $*.sch >/dev/null
 	@grep -q '^\.subckt $*\b' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# magic reads the script from the project root and writes the GDS itself
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< >$(BUILD)/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "layout of $* was not written"; exit 1; }
 
 logic: $(BUILD)/logic/smivref_cal.vvp
 
@@ -35,3 +47,6 @@ test: all
 
 plots:
 	python3 doc/plots.py
+
+layout-png: layout
+	python3 doc/layout_png.py

@@ -221,10 +221,3 @@ C {sky130_fd_pr/res_xhigh_po_1p41.sym} 1080 600 0 0 {name=RD4 L=376 model=res_xh
 C {lab_pin.sym} 1080 570 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 1080 630 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 1060 600 0 0 {name=l156 lab=VSS}
-T {estimated wire loads at the OTA inputs, part of the loop's second pole} 0 850 0 0 0.3 0.3 {}
-C {capa.sym} 0 950 0 0 {name=CwA value=20f}
-C {lab_pin.sym} 0 920 0 1 {name=l157 lab=A}
-C {lab_pin.sym} 0 980 0 1 {name=l158 lab=VSS}
-C {capa.sym} 200 950 0 0 {name=CwB value=20f}
-C {lab_pin.sym} 200 920 0 1 {name=l159 lab=B}
-C {lab_pin.sym} 200 980 0 1 {name=l160 lab=VSS}
