@@ -43,6 +43,7 @@ test: all
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/smivref_core.toml
 	signoff run signoff/smivref.toml
 
 plots:
