@@ -7,7 +7,11 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/smivref_*.tcl))
 
-.PHONY: all netlist logic layout layout-png sim test plots clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := slow_cold_4v2,fast_hot_2v4,slow_fast_passives,fast_slow_passives
+CROSSING_BENCHES := loop block_ota_offset ready
+
+.PHONY: all netlist logic layout layout-png sim test plots crossings clean
 
 all: netlist logic layout
 
@@ -43,11 +47,18 @@ test: all
 	python3 -m pytest -q tests
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/smivref_core.toml
-	signoff run signoff/smivref.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 plots:
 	python3 doc/plots.py
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+crossings: all
+	@mkdir -p $(BUILD)
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+	{ echo "Written by 'make crossings' (signoff sim of benches/crossings.toml), schematic and extracted core as configured."; \
+	  echo; cat $(BUILD)/crossings.log; } > doc/crossings.txt
 
 layout-png: layout
 	python3 doc/layout_png.py
