@@ -11,6 +11,7 @@ import calibrate
 TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
 SETTLE = 4e-3
+HOLD = 3e-3
 SETTLED = 100e-6
 
 
@@ -37,20 +38,6 @@ def running(vref, ibat, trimmed_vref, trimmed_ibat):
     return abs(vref / trimmed_vref - 1) < 0.05 and 0.5 < abs(ibat) / trimmed_ibat < 2
 
 
-def read_table(path):
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"{path}: expected two columns, got {line!r}")
-        rows.append((float(fields[0]), float(fields[1])))
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    return rows
-
-
 def dac_lines(code):
     """The logic's DAC lines after DONE, bit 0 first, MSB inverted."""
     if not 0 <= code < 64:
@@ -60,35 +47,38 @@ def dac_lines(code):
     return lines
 
 
-def trimmed_part(code, state, supply):
+def trimmed_part(code, state, supply, vbat):
     """The analog top after DONE at a trim code, started from the trimmed state's node voltages.
 
     A plain operating point, even with node hints, found the zero-current state at some
-    temperatures; the mirror gate is therefore held at its trimmed value for the operating
-    point and released in the transient that follows. The PNP and resistor nodes are left
-    free, because their 37 C values are 70 mV off at 0 C."""
+    temperatures; the mirror gate is therefore held at its trimmed gate-source voltage for the
+    operating point and released in the transient that follows. The PNP and resistor nodes are
+    left free, because their 37 C values are 70 mV off at 0 C."""
     inputs = ["0"] * 4 + ["vdig" if line else "0" for line in dac_lines(code)]
     return "\n".join([
         supply,
         "vdig vdig 0 {vdig}",
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
-        f".ic v(xanalog.vg)={state['vg']:.6g}",
+        f".ic v(xanalog.vg)={vbat - TRIM_CONDITIONS['vdd'] + state['vg']:.6g}",
     ])
 
 
 def line(code, state, workdir):
-    # the supply is ramped in a transient: a DC sweep at slow_cold fell into the
-    # zero-current and high-current states between points
-    body = trimmed_part(code, state, "vbat vbat 0 pwl(0 2.4 2m 2.4 20m 4.2)")
-    control = ["tran 10u 20m", "let supply = v(vbat)", "setscale supply", "wrdata sweep.txt v(vref)"]
+    # the supply is ramped in a transient after the part has settled at 2.4 V: a DC sweep
+    # at slow_cold fell into the zero-current and high-current states between points
+    body = trimmed_part(code, state, f"vbat vbat 0 pwl(0 2.4 {HOLD} 2.4 {HOLD + 18e-3} 4.2)", 2.4)
+    control = [f"tran 10u {HOLD + 18e-3} 0 10u", "wrdata sweep.txt v(vbat) v(vref)"]
     bench.simulate("line", bench.deck(f"line sweep at code {code}", body, control), workdir)
-    rows = read_table(Path(workdir) / "sweep.txt")
-    if not all(1.0 < vref < 1.5 for _, vref in rows):
+    times, (supply, vref) = bench.read_wrdata(Path(workdir) / "sweep.txt", 2)
+    ramp = [(vbat, value) for time, vbat, value in zip(times, supply, vref) if time >= HOLD]
+    held = [value for time, value in zip(times, vref) if HOLD - 0.5e-3 <= time <= HOLD]
+    if max(held) - min(held) > SETTLED:
+        raise RuntimeError(f"line: vref still moved by {1e6 * (max(held) - min(held)):.0f} uV before the ramp")
+    if not all(1.0 < value < 1.5 for _, value in ramp):
         raise RuntimeError("line: the core is not in its running state at every point (vref outside 1 to 1.5 V)")
-    vrefs = [vref for _, vref in rows]
-    nominal = min(rows, key=lambda row: abs(row[0] - 3.0))[1]
-    return line_shift_pct(vrefs, nominal)
+    nominal = min(ramp, key=lambda row: abs(row[0] - 3.0))[1]
+    return line_shift_pct([value for _, value in ramp], nominal)
 
 
 def tempco(code, state, trimmed, workdir):
@@ -97,7 +87,7 @@ def tempco(code, state, trimmed, workdir):
     vrefs = []
     for temp in TEMPERATURES:
         header = bench.header(workdir, f"header_{temp}.spice", temp=temp, vdd=3.0)
-        body = trimmed_part(code, state, "vbat vbat 0 3.0")
+        body = trimmed_part(code, state, "vbat vbat 0 3.0", 3.0)
         control = ["save v(vref) i(vbat)",
                    f"tran 10u {SETTLE} 0 10u",
                    f"meas tran vref_end find v(vref) at={SETTLE}",

@@ -44,29 +44,6 @@ def test_line_shift():
         sweep.line_shift_pct([1.2], 0)
 
 
-def test_read_table(tmp_path):
-    table = tmp_path / "sweep.txt"
-    table.write_text(" 0.0 1.21\n 35 1.22\n\n 70 1.215\n")
-    assert sweep.read_table(table) == [(0.0, 1.21), (35.0, 1.22), (70.0, 1.215)]
-
-
-def test_read_table_rejects_garbled_and_missing(tmp_path):
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1.2 7\n")
-    with pytest.raises(ValueError):
-        sweep.read_table(garbled)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(ValueError):
-        sweep.read_table(empty)
-    with pytest.raises(FileNotFoundError):
-        sweep.read_table(tmp_path / "missing.txt")
-    words = tmp_path / "words.txt"
-    words.write_text("temp vref\n")
-    with pytest.raises(ValueError):
-        sweep.read_table(words)
-
-
 def test_dac_lines_invert_the_msb():
     assert sweep.dac_lines(32) == [0, 0, 0, 0, 0, 0]
     assert sweep.dac_lines(0) == [0, 0, 0, 0, 0, 1]
