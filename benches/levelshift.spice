@@ -46,14 +46,13 @@ let lsup_rise_ns = (toc_r - tin_r)*1e9
 let lsup_fall_ns = (toc_f - tin_f)*1e9
 let lsdn_rise_ns = (toe_r - toc_r)*1e9
 let lsdn_fall_ns = (toe_f - toc_f)*1e9
-let vbat_level = mean(v(vb3))
-let powerup_pct = 100 * max(max(lsup_out_max_vdig_absent, lsup_out_max_in_low), lsdn_out_max_vbat_ramp) / vbat_level
+let powerup_v = max(max(lsup_out_max_vdig_absent, lsup_out_max_in_low), lsdn_out_max_vbat_ramp)
 let lsup_idle_pa = -min(iup_hi, iup_lo)*1e12
 let lsdn_idle_pa = -min(idn_hi, idn_lo)*1e12
 echo "lsup_out_max_vdig_absent = $&lsup_out_max_vdig_absent"
 echo "lsup_out_max_in_low = $&lsup_out_max_in_low"
 echo "lsdn_out_max_vbat_ramp = $&lsdn_out_max_vbat_ramp"
-echo "powerup_pct = $&powerup_pct"
+echo "powerup_v = $&powerup_v"
 echo "lsup_rise_ns = $&lsup_rise_ns"
 echo "lsup_fall_ns = $&lsup_fall_ns"
 echo "lsdn_rise_ns = $&lsdn_rise_ns"
