@@ -12,9 +12,9 @@ vsns sns 0 0.6
 cgate vg vbat 15p
 
 * ota and hold, code lines low, HALF on the HOLD line
-xpair tail inp inn dp dn smivref_inpair
+xpair cs inp inn dp dn smivref_inpair
 xload vbat 0 dp dn out smivref_ota_load
-xdac vbat 0 vg 0 0 0 0 0 0 hold dp dn smivref_trimdac
+xdac vbat 0 vg 0 0 0 0 0 0 hold dp dn tail cs smivref_trimdac
 xhold vbat 0 vg out a b inp cref vgr rpl hold short eq smivref_hold
 ccomp1 out 0 45f
 ccomp2 cref 0 45f
