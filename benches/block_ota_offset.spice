@@ -1,36 +1,34 @@
 * smivref ota input offset at mid-scale
+.include "$ROOT/spice/smivref_ota.spice"
 vbat vbat 0 {vdd}
 
-* core mirror with M1 as the diode, fed by an ideal PTAT 50 nA
-bref vg 0 i=50n*(temper+273.15)/310.15
+* core current: the core's difference of VBE, 1.0175 VT ln 8, across the kit's R1
+xres rv ra rt b 0 0 smivref_res
+vra ra 0 0.6
+vrv rv 0 0.6
+vrt rt b 0
+bdvbe bp 0 v=1.0175*ln(8)*8.617333e-5*(temper+273.15)
+vsense bp b 0
+
+* mirror with M1 as its diode, so VG and the tail follow the core current
+fcore vg 0 vsense 1
 xmirror vbat vg vg top2 tail rpl sns smivref_mirror
 vtop2 top2 0 1.2
-vrpl rpl 0 1
-vsns sns 0 0.6
+vrpl rpl 0 1.2
+vsns sns 0 1.0
 
-* common mode from Q1 at the core current
-ie 0 cm dc 50n
-xq cm e8 0 smivref_pnp
+* common mode: Q1 at the core current
+fq 0 cm vsense 1
+xpnp cm e8 0 smivref_pnp
 r8 e8 0 1g
 
-* ota as in smivref_ota, output held at VBAT - 1.1 V by an ideal loop on INN
-vin inp cm 0
-xpair tail inp inn dp dn smivref_inpair
-xload vbat 0 dp dn out smivref_ota_load
-xdac vbat 0 vg d0 d1 d2 d3 d4 d5 half dp dn smivref_trimdac
-einn inn cm out target 1
-vtarget target 0 {vdd-1.1}
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 0
-vhalf half 0 0
+* ota with every line low, output held at VG by an ideal loop on INN
+xota vbat 0 vg tail cm inn out 0 0 0 0 0 0 0 smivref_ota
+einn inn cm out vg 1
 
 .control
 op
-let vos = (v(inp)-v(inn))*1e6
+let vos = (v(cm)-v(inn))*1e6
 echo "ota_offset_uv = $&vos"
 .endc
 .end
