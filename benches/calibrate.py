@@ -76,7 +76,8 @@ def control():
 
 
 def simulate(name, workdir, header=None):
-    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
+    body = (bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
+            + bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog."))
     text = bench.deck(f"smivref calibration, {name}", body, control(), header=header)
     return bench.simulate(name, text, workdir)
 

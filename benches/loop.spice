@@ -20,6 +20,11 @@ iprobe 0 out dc 0 ac 0
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cload vref 0 2p
 
+* operating point hint: the search can end in the high-current state or fail at fast_hot
+.nodeset v(vg)={vdd-1.22} v(out)={vdd-1.22} v(amp)={vdd-1.22} v(xota.xload.pm)={vdd-1.4}
++ v(a)=0.55 v(b)=0.55 v(top2)=1.22 v(tail)=1.35 v(xota.cs)=1.33 v(xota.dp)=1.0 v(xota.dn)=1.0 v(vref)=1.22
+.options itl1=400
+
 
 .control
 op

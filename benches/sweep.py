@@ -65,6 +65,7 @@ def sweep(kind, code, workdir):
         "vdig vdig 0 {vdig}",
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
+        bench.fixture("nodeset.spice").replace("PREFIX.", "xanalog."),
     ])
     control = analysis + ["wrdata sweep.txt v(vref)"]
     bench.simulate(kind, bench.deck(f"{kind} sweep at code {code}", body, control, header=header), workdir)
