@@ -26,6 +26,10 @@ r8 e8 0 1g
 xota vbat 0 vg tail cm inn out 0 0 0 0 0 0 0 smivref_ota
 einn inn cm out vg 1
 
+* operating point hint: without it the first iterations can send a poly body's voltage out of range
+.nodeset v(vg)={vdd-1.22} v(tail)=1.42 v(xota.cs)=1.41 v(xota.dp)=1.0 v(xota.dn)=1.0 v(cm)=0.58
+.options itl1=400
+
 .control
 op
 let vos = (v(cm)-v(inn))*1e6

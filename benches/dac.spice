@@ -26,3 +26,7 @@ xota vbat 0 vg tail inp a out d0 d1 d2 d3 d4 d5 half smivref_ota
 eout out 0 vg 0 1
 
 .options abstol=1e-15 method=gear
+
+* operating point hint: without it the first iterations can send a poly body's voltage out of range
+.nodeset v(vg)={vdd-1.22} v(tail)=1.42 v(xota.cs)=1.41 v(xota.dp)=1.0 v(xota.dn)=1.0 v(a)=0.58
+.options itl1=400

@@ -46,6 +46,10 @@ ir_lim xota.xdac.xl 0 dc 0 ac 0
 ir_byp tail xota.cs dc 0 ac 0
 btemp tk 0 v=temper+273.15
 
+* operating point hint: without it the first iterations can send a poly body's voltage out of range
+.nodeset v(vgb)={vdd-1.22} v(tail)=1.42 v(xota.cs)=1.41 v(xota.dp)=1.0 v(xota.dn)=1.0 v(a)=0.58
+.options itl1=400
+
 .control
 op
 let vgbias = v(vgb)
@@ -55,7 +59,7 @@ let vg_held = v(vg)
 let kt = 1.380649e-23 * v(tk)
 let r_dac = v(xota.xdac.x) / @m.xota.xdac.xmnx.msky130_fd_pr__nfet_g5v0d10v5[id]
 let r_lim = v(xota.xdac.xl) / @m.xota.xdac.xmnl.msky130_fd_pr__nfet_g5v0d10v5[id]
-let r_byp = r_dac / 6
+let r_byp = r_lim / 6
 echo "vg_held = $&vg_held"
 set kt = $&kt
 set r_dac = $&r_dac

@@ -2,7 +2,7 @@
 .include "$ROOT/spice/smivref_ota.spice"
 .include "$ROOT/spice/smivref_analog.spice"
 
-.param tpull=0.5m tdip=8m tend=15m
+.param tpull=0.5m tdip=8m
 
 * battery: 100 us at 2.0 V with 1 us edges, once the first case has recovered
 vbat vbat 0 pwl(0 {vdd} {tdip} {vdd} {tdip+1u} 2.0 {tdip+101u} 2.0 {tdip+102u} {vdd})
@@ -59,6 +59,8 @@ let pulled = vref_pulled gt 1.5
 if running * pulled = 0
   let recovery_ms = 99
 end
+echo "running = $&running"
+echo "pulled = $&pulled"
 echo "vref_before = $&vref_before"
 echo "vref_pulled = $&vref_pulled"
 echo "recovery_pull_ms = $&recovery_pull_ms"
