@@ -61,6 +61,7 @@ def trimmed_part(code, state, supply, vbat):
         "xanalog vbat 0 vdig vref " + " ".join(inputs) + " ready dec rdy smivref_analog",
         "cload vref 0 2p",
         f".ic v(xanalog.vg)={vbat - TRIM_CONDITIONS['vdd'] + state['vg']:.6g}",
+        bench.fixture("nodeset.spice").replace("PREFIX.", "xanalog."),
     ])
 
 
