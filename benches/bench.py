@@ -2,11 +2,14 @@
 
 import os
 import re
+import shutil
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ("spice/smivref_ota.spice", "spice/smivref_analog.spice")
+LOGIC = ROOT / "build" / "logic" / "smivref_cal.vvp"
 CLOCK_PERIOD = 30.517578e-6
 FIGURE = re.compile(r"^figure (\w+) = (\S*)$", re.MULTILINE)
 
@@ -33,13 +36,27 @@ def deck(title, body, control, header=None):
     return "\n".join(lines)
 
 
+def place_logic(text, workdir):
+    """Copy the logic image beside a deck that co-simulates it.
+
+    ngspice lowercases the d_cosim model line, so an absolute path with capitals
+    points nowhere; the deck names the image relative to its run folder."""
+    if LOGIC.name not in text:
+        return
+    if not LOGIC.is_file():
+        raise RuntimeError(f"{LOGIC} is missing; run 'make logic' first")
+    shutil.copyfile(LOGIC, Path(workdir) / LOGIC.name)
+
+
 def simulate(name, text, workdir):
+    place_logic(text, workdir)
     path = Path(workdir) / f"{name}.spice"
     path.write_text(text)
+    started = time.monotonic()
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (Path(workdir) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|failed!", log, re.MULTILINE):
+    (Path(workdir) / f"{name}.log").write_text(log + f"\nbench: ngspice ran {time.monotonic() - started:.1f} s\n")
+    if result.returncode != 0 or re.search(r"^\s*Error|failed!|Unable to open", log, re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice failed, see {Path(workdir) / name}.log")
     return figures(result.stdout)
 
@@ -59,6 +76,26 @@ def header(workdir, name, **settings):
     path = Path(workdir) / name
     path.write_text(text)
     return path
+
+
+def read_wrdata(path, count):
+    """Time and COUNT signals from a wrdata file, which repeats the time before every signal."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    if any(len(row) != 2 * count for row in rows):
+        raise ValueError(f"{path}: expected {2 * count} columns on every line")
+    values = [[float(field) for field in row] for row in rows]
+    times = [row[0] for row in values]
+    return times, [[row[2 * signal + 1] for row in values] for signal in range(count)]
+
+
+def mismatch():
+    """True when the sign-off header draws a mismatch sample."""
+    found = re.findall(r"^\.param MC_MM_SWITCH=(\S+)$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.MULTILINE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise RuntimeError(f"the sign-off header has no single mismatch switch: {found}")
+    return found[0] == "1"
 
 
 def fixture(name):

@@ -9,6 +9,7 @@ import bench
 import handshake
 
 END = 3.0e-3
+STATE_NODES = ("vg", "a", "b", "e8", "top2", "tail")
 EARLIER = END - 0.5e-3
 UNTRIMMED_AT = 55e-6
 
@@ -56,6 +57,7 @@ def control(name):
     nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
+    nodes += "".join(f" v(xchip.xanalog.{node})" for node in STATE_NODES)
     lines = [f"save {nodes}",
              f"tran 0.5u {END} 0 10u",
              f"wrdata {name}_handshake v(clk) v(xchip.dec_b) v(xchip.rdy_b)",
@@ -76,15 +78,18 @@ def control(name):
              "meas tran load_release find load at=$&t_release",
              "meas tran load_strobe find load at=$&t_strobe"]
     lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}" for bit in range(6)]
+    lines += [f"meas tran state_{node} find v(xchip.xanalog.{node}) at={END}" for node in STATE_NODES]
     names = ["vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb", "ibat",
              "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
+    names += [f"state_{node}" for node in STATE_NODES]
     lines += [f'echo "figure {name} = $&{name}"' for name in names]
     lines += ["let vdig_level = mean(v(vdig))", 'echo "figure vdig = $&vdig_level"']
     return lines
 
 
 def simulate(name, workdir, header=None):
-    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
+    body = (bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
+            + bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog."))
     text = bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
     return bench.simulate(name, text, workdir)
 
@@ -92,22 +97,31 @@ def simulate(name, workdir, header=None):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     sample = simulate("sample", workdir)
-    nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],
-        "vref_nominal": nominal["vref_end"],
-        "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
-        "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
         "offset_uv": abs(sample["vb"] - sample["va"]) * 1e6,
         "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
         "ivbat_na": abs(sample["ibat"]) * 1e9,
         "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
-        "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
         "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
         "handshake_ns": handshake_margin(workdir / "sample_handshake"),
     }
+
+    # the error against the mismatch-free part is judged at the typical corner only
+    if os.environ.get("SIGNOFF_CORNER") == "typical":
+        if bench.mismatch():
+            nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
+        else:
+            nominal = sample
+        results.update({
+            "vref_nominal": nominal["vref_end"],
+            "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
+            "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
+            "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
+        })
+
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
