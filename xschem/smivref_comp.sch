@@ -404,3 +404,15 @@ C {lab_pin.sym} 800 4570 0 0 {name=l281 lab=DEC}
 C {lab_pin.sym} 800 4630 0 0 {name=l282 lab=VSS}
 C {lab_pin.sym} 760 4600 0 0 {name=l283 lab=DECB}
 C {lab_pin.sym} 800 4600 0 0 {name=l284 lab=VSS}
+T {latch internal nodes reset} 0 4800 0 0 0.3 0.3 {}
+T {P and Q to VBAT with the outputs, so a decision leaves no charge behind for the next one} 0 4810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4900 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4870 0 0 {name=lr0a lab=VBAT}
+C {lab_pin.sym} 20 4930 0 0 {name=lr0b lab=P}
+C {lab_pin.sym} -20 4900 0 0 {name=lr0c lab=STR}
+C {lab_pin.sym} 20 4900 0 0 {name=lr0d lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 4900 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 4870 0 0 {name=lr1a lab=VBAT}
+C {lab_pin.sym} 280 4930 0 0 {name=lr1b lab=Q}
+C {lab_pin.sym} 240 4900 0 0 {name=lr1c lab=STR}
+C {lab_pin.sym} 280 4900 0 0 {name=lr1d lab=VBAT}

@@ -158,13 +158,13 @@ C {lab_pin.sym} 280 1890 0 0 {name=l97 lab=VGR}
 C {lab_pin.sym} 280 1950 0 0 {name=l98 lab=CREF}
 C {lab_pin.sym} 240 1920 0 0 {name=l99 lab=HOLDB}
 C {lab_pin.sym} 280 1920 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1920 0 0 {name=MDOP L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1920 0 0 {name=MDOP L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 1950 0 0 {name=l101 lab=CREF}
 C {lab_pin.sym} 540 1890 0 0 {name=l102 lab=VBAT}
 C {lab_pin.sym} 500 1920 0 0 {name=l103 lab=VBAT}
 C {lab_pin.sym} 540 1920 0 0 {name=l104 lab=VBAT}
 T {copies of the OTA output drains, held off} 500 1965 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1920 0 0 {name=MDON L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 1920 0 0 {name=MDON L=20 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 1890 0 0 {name=l105 lab=CREF}
 C {lab_pin.sym} 800 1950 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 760 1920 0 0 {name=l107 lab=VSS}
