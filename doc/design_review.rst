@@ -4,7 +4,8 @@ Design review
 The plan of smivref was reviewed before any circuit was designed, and its
 faults were fixed in the architecture before the leaf cells were drawn. A
 second reading of the fixed plan against the specification added the cases
-in the second table. The tables keep each finding with the case that shows
+in the second table, and the third holds what a review of the first
+landed circuit found, with the design failures met while fixing it. The tables keep each finding with the case that shows
 it, its severity, the fix and the run that covers it. A run named here is a
 bench of ``signoff/smivref.toml`` unless it says otherwise.
 
@@ -157,7 +158,7 @@ Cases from a second reading
      - serious
      - A configuration of kind analog for the three drawn cells, with DRC,
        LVS and the rows of use case 1 on the extracted core.
-     - Not built yet, listed in ``signoff/pending``
+     - ``signoff/smivref_core.toml`` and its fault ``pnp_q2_as_dummy``
    * - A fixed half step did not make the search round
      - An offset of 0.12 mV ends at code 31 with 0.245 mV left, so the
        quantization is a whole step.
@@ -170,6 +171,84 @@ Cases from a second reading
        64 uV rms at the input, 0.26 mV at 4 sigma, which transient runs
        cannot show.
      - serious
-     - Not fixed yet. The offset budget must take the noise at 4 sigma from
-       .noise, with a smaller step and comparator offset.
-     - Still open, listed in ``signoff/pending``
+     - The OTA runs at about 18 nA a side, and the budget takes the noise at
+       4 sigma from .noise.
+     - ``decision_noise``
+
+Findings on the first landed circuit
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator's self-reset raced its output latch
+     - typical, sample 1. The MSB decision with OUT 307 mV above CREF was lost, DEC never rose, RDY did, and the search ended at code 32 against a zero near 17.
+     - serious
+     - Capture latches set from the latch outputs and locked once one is set, RDY a delayed copy of the captured flag, the latch reset only when its strobe falls with CLK.
+     - ``decision_wrong``, ``comparator_handshake`` and ``calibrate_handshake``
+   * - CREF was not a quiet reference
+     - CREF rose 16 to 88 mV in each integration, from OUT through the comparator's input tail and from leakage OUT and CREF do not share.
+     - serious
+     - An offset-storing preamplifier isolates OUT and CREF from the latch, and CREF carries dummies of the OTA output drains and the clamp gates on OUT.
+     - ``decision_wrong``
+   * - The DAC's step and range rows contradicted each other
+     - 64 codes of at most 0.25 mV cannot reach 8 mV.
+     - moderate
+     - OTA offset at most 1.5 mV sigma, range at least 6 mV.
+     - ``ota_offset_sigma``, ``dac_range``
+   * - The DAC's own mismatch was missing from the quantization
+     - The mid-scale carry step had a sigma of about 0.32 LSB.
+     - serious
+     - 64 unit fingers of W 20 L 20.
+     - ``dac_largest_step`` over 16 samples
+   * - The comparator's threshold was over budget
+     - 2.4 mV sigma over an integration gain of about 60 is 160 uV at 4 sigma.
+     - serious
+     - Output offset storage during equalize, the preamplifier biased only while HOLD is high.
+     - ``decision_wrong``
+   * - READY came late
+     - 9.6, 14.8 and 6.1 ms after VBAT crossed 2.4 V.
+     - serious
+     - A smaller delay capacitor and a delay line without feedback, and a tail limiter whose gate settles before READY.
+     - ``ready_time``, ``ready_step``, ``ready_settled``
+   * - The core could stay in its high-current state
+     - Over 12 ms at fast_hot.
+     - serious
+     - The OTA tail is limited in the trim DAC.
+     - ``recovery``
+   * - The tempco bench changed state between points
+     - A DC temperature sweep after a trim at 37 C fell into the high-current state or below 1 V.
+     - serious
+     - Each temperature is its own run from the corner's header, with the trimmed gate voltage held at the start and a check that the core runs.
+     - ``tempco``
+   * - The start-up row read its own final VREF
+     - A start-up that calibrated wrongly still passed.
+     - serious
+     - The startup bench is judged against a calibrate run of the same corner and fails when READY or DONE does not rise.
+     - ``startup_time``
+   * - The project failed in a path with a capital letter
+     - ngspice lowercased the d_cosim path and every calibrate run ran without logic.
+     - serious
+     - The logic image is copied into the run folder and named by a relative path.
+     - ``tests/test_cosim_path.py``
+   * - CI took 39 to 42 minutes
+     - 48 calibrate samples of two runs each.
+     - moderate
+     - The mismatch-free calibration runs only at typical, and the clock train is counted so that the run after DONE takes long steps.
+     - The time of the last whole run, in the README
+   * - The latch kept a memory of its last decision
+     - typical, sample 14 in the decision bench. Two strobes at +100 uV after a decision with ON low were lost with 134 mV at the latch inputs.
+     - serious
+     - The latch's internal nodes are reset to VBAT with its outputs.
+     - ``decision_wrong``
+   * - The operating point could end in a state of 5 nA
+     - slow_cold, calibrate bench. VREF at 0.56 V, the OTA pair without gate drive and SNS still high, so the start-up cell did not act.
+     - serious
+     - The benches' operating point hint places the emitters at 0.62 V. The start-up cell's sensing still rests on leakage and is not fixed.
+     - Open, see the note on the state of 5 nA
