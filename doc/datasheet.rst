@@ -10,9 +10,11 @@ PTAT drop. The OTA offset is trimmed once after start-up by a 6-bit current
 DAC on its load, set by a successive-approximation search that runs on the
 chip's logic rail.
 
-Figures in this sheet are from schematic simulation in ngspice with the
-kit's models, at the corners named. No figure comes from an extracted layout,
-because the core is not drawn yet.
+Figures in this sheet are from simulation in ngspice with the kit's models,
+at the corners named, with the PNP array, the resistor array and the OTA input
+pair extracted from their layouts and every other cell from its schematic.
+The tables in the README give the runs of the present design, and the curves
+below are from an earlier schematic run, as their captions say.
 
 Pins
 ----
@@ -97,7 +99,7 @@ about 1.6%.
 Characteristics
 ---------------
 
-The table gives the figures of the whole sign-off run of this release, from schematic simulation. Supply current is taken with CLK stopped, 2.5 ms after DONE.
+The table gives the figures of the bench runs made with ``signoff sim`` on this design just before its last whole CI run, with the core extracted as described above. Supply current is taken with CLK stopped, 2.5 ms after DONE.
 
 .. list-table::
    :header-rows: 1
@@ -109,53 +111,51 @@ The table gives the figures of the whole sign-off run of this release, from sche
      - fast_hot
    * - VREF, calibrated
      - mismatch-free part
-     - 1.2196 V
-     - 1.2070 V
-     - 1.2349 V
+     - 1.2298 V
+     - 1.2318 V
+     - 1.2273 V
    * - Supply current
      - CLK stopped
-     - 159 nA
-     - 120 nA
-     - 224 nA
+     - 189 nA
+     - 146 nA
+     - 251 nA
    * - Calibration time
      - clocks from START to DONE
      - 7.7
      - 7.7
      - 7.7
    * - Start-up time
-     - VBAT ramp of 100 us, to within 1%
-     - 1.73 ms
-     - 3.94 ms
-     - 0.70 ms
+     - VBAT ramp of 100 us, START at 3.8 ms, to within 1% of the calibrated VREF
+     - 4.26 ms
+     - 4.26 ms
+     - 4.26 ms
    * - Line regulation
      - 2.4 to 4.2 V, worst of 0 and 70 C
-     - 0.15%
-     - 0.21%
-     - 0.18%
+     - 0.045%
+     - 0.052%
+     - 0.039%
    * - Temperature coefficient
      - box method, 0 to 70 C, 3.0 V
-     - 26.7 ppm/C (1)
-     - 20.6 ppm/C (1)
-     - 23.8 ppm/C (1)
+     - 20.3 ppm/C
+     - 24.0 ppm/C
+     - 16.6 ppm/C
    * - Loop phase margin
      - VREF on 2 pF
-     - 88.1 deg at 463 Hz
-     - 87.8 deg at 414 Hz
-     - 88.5 deg at 521 Hz
+     - 88.5 deg at 579 Hz
+     - 88.0 deg at 515 Hz
+     - 88.9 deg at 652 Hz
    * - Trim step at the OTA input
      - block bench of the DAC
-     - 248.7 uV
-     - 224.4 uV
-     - 283.7 uV
+     - 204.0 uV
+     - 204.4 uV
+     - 204.2 uV
    * - Output noise
      - 0.1 to 10 Hz, estimate from .noise
-     - 426 uV rms
+     - 424 uV rms
      -
      -
 
-(1) From an earlier whole run of the same configuration, whose trims ended at codes 31 and 48. In the last run the DC temperature sweep fell into the high-current or zero-current state between points, so the figure is open.
-
-The trimmed accuracy is not met yet. Over 16 mismatch samples at typical the error after trim spans -2.17% to +3.85% of the mismatch-free VREF, against the 1% of the specification, because the comparator's decisions follow its own strobe kick. Until that is mended, a part should be treated as untrimmed, with the spread before trim of -3.48% to +2.56%.
+Over 16 mismatch samples at typical, 15 calibrations end within -0.79% to +0.42% of the mismatch-free VREF, and one stops on a time reversal of the co-simulated logic, so the trimmed accuracy is not yet shown for every sample. At slow_cold two of 16 samples end in a state of 5 nA that the start-up cell does not leave, so the residual offset is open there.
 
 Temperature behaviour
 ---------------------

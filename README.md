@@ -3,7 +3,7 @@
 smivref is a nanopower bandgap voltage reference for implantable medical
 chips, designed at transistor level in SKY130. It gives a 1.22 V reference
 that is held within 1% by an offset trim of its amplifier at start-up, draws
-about 160 nA from the battery, and runs straight from a 2.4 to 4.2 V cell.
+about 190 nA from the battery, and runs straight from a 2.4 to 4.2 V cell.
 It follows the moderate-inversion PTAT reference of Garagorry, Gomez and
 Miguez ("Voltage reference for implantable medical devices", section II) and
 replaces their continuous auto-zero with a one-time successive-approximation
@@ -32,24 +32,28 @@ about L + 0.5, which is why it is trimmed.
 
 ## Results
 
-Every figure below comes from simulation of the schematics (xschem netlists with junction areas and estimated wire loads) in ngspice with the kit's models, in the whole sign-off run that `make test` starts (`signoff run signoff/smivref.toml`). No layout is drawn yet, so no figure comes from an extracted netlist. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C).
+The figures below come from `signoff sim` runs of the benches in `signoff/smivref.toml` made on the committed design just before its last whole CI run, bench by bench. The whole circuit is simulated in ngspice with the kit's models, with the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction) and every other cell from its schematic, with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and mismatch rows use 16 fixed samples.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2196 V | 1.2070 V | 1.2349 V | calibrate | met |
-| Supply current, clock stopped | at most 300 nA | 159 nA | 120 nA | 224 nA | calibrate | met |
+| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2298 V | 1.2318 V | 1.2273 V | calibrate | met |
+| Residual OTA offset, mismatch-free part | at most 0.5 mV | 7 uV | 13 uV | 67 uV | calibrate | met |
+| Residual OTA offset, 16 samples | at most 0.5 mV | up to 323 uV (15 runs) | up to 53 mV (14 runs) | up to 245 uV (10 runs) | calibrate | not met |
+| VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.79% to +0.42% (15 runs) | | | calibrate | not measured whole |
+| Supply current, clock stopped | at most 300 nA | 189 nA | 146 nA | 251 nA | calibrate | met |
 | Clocks from START to DONE | at most 10 | 7.7 | 7.7 | 7.7 | calibrate | met |
-| Start-up from a 100 us ramp to within 1% | at most 20 ms | 1.73 ms | 3.94 ms | 0.70 ms | startup | met |
-| Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.15% | 0.21% | 0.18% | line | met |
-| Box tempco, 0 to 70 C, 3.0 V | at most 100 ppm/C | 26.7 ppm/C (1) | 20.6 ppm/C (1) | 23.8 ppm/C (1) | tempco | not met as run |
-| Loop phase margin, VREF on 2 pF | at least 60 deg | 88.1 deg at 463 Hz | 87.8 deg at 414 Hz | 88.5 deg at 521 Hz | loop | met |
-| VREF after trim, 16 samples | within 1% | -2.17% to +3.85% | | | calibrate | not met |
-| Residual OTA offset after trim | at most 0.5 mV | up to 3.1 mV | up to 5.6 mV | up to 7.4 mV | calibrate | not met |
-| Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 426 uV rms | | | noise | goal not met |
+| READY after VBAT crosses 2.4 V | at most 5 ms | 2.40 ms | 3.56 ms | 1.59 ms | startup | met |
+| Start-up to within 1% of the calibrated VREF | at most 20 ms | 4.26 ms | 4.26 ms | 4.26 ms | startup | met |
+| Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.045% | 0.052% | 0.039% | line | met |
+| Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met |
+| Loop phase margin, VREF on 2 pF | at least 60 deg | 88.5 deg | 88.0 deg | 88.9 deg | loop | met |
+| Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met |
+| Comparator handshake margin | at least 20 ns | 111 ns | 164 ns | 77 ns | decision | met |
+| Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met |
+| Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met |
+| Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met |
 
-(1) From an earlier whole run of the same configuration. In the last run the DC temperature sweep fell into the high-current or zero-current state between points after trims to other codes, so the row is open.
-
-The calibration sequence runs and finishes within 9 clocks in every run except three fast_hot samples, which stop on a time reversal reported by the Icarus co-simulation. Its decisions follow the comparator's strobe kick rather than the OTA's residual current, so the trim does not reach its accuracy. The open items, with their reasons, are in `signoff/pending`.
+The slow_cold samples 9 and 14 end in a state of 5 nA in which the start-up cell's sense line stays high, and nine calibrate runs stop on a time reversal reported by the Icarus co-simulation, so the two mismatch rows of the calibration stay open in `signoff/pending` with their reasons. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.txt`; it has not been run yet.
 
 ## Use
 
@@ -70,6 +74,7 @@ listed in `signoff/pending` with their reasons.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells as xschem schematics |
+| `layout/` | Magic scripts that draw the PNP array, the resistor array and the OTA input pair |
 | `spice/` | the OTA and analog top levels as SPICE subcircuits |
 | `rtl/` | the calibration sequencer and SAR register |
 | `benches/` | ngspice decks and the sweep script of the command benches |
