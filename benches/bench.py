@@ -13,6 +13,12 @@ LOGIC = ROOT / "build" / "logic" / "smivref_cal.vvp"
 CLOCK_PERIOD = 30.517578e-6
 FIGURE = re.compile(r"^figure (\w+) = (\S*)$", re.MULTILINE)
 
+# d_cosim cannot take back a step that Icarus has already run, so when ngspice rejects a step at a logic
+# edge, the shim reports how far the logic is ahead and goes on; every handshake keeps 20 ns of margin,
+# so a lead below the logic's 1 ns unit cannot reorder two edges that the logic sees
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!$", re.MULTILINE)
+REVERSAL_LIMIT = 1e-9
+
 
 def figures(text):
     """Every 'figure NAME = NUMBER' line that a deck echoes; a name given twice or a non-number is an error."""
@@ -25,6 +31,19 @@ def figures(text):
         except ValueError:
             raise ValueError(f"figure {name} is not a number: {value!r}") from None
     return found
+
+
+def cosim_lead(log):
+    """Largest lead in s of the co-simulated logic over ngspice, from the shim's time reversal lines."""
+    if log.count("time reversal") != len(REVERSAL.findall(log)):
+        raise ValueError("a time reversal line of the co-simulation does not parse")
+    lead = 0.0
+    for logic, spice in REVERSAL.findall(log):
+        step = float(logic) - float(spice)
+        if step <= 0:
+            raise ValueError(f"a time reversal from {logic} to {spice} s does not go back")
+        lead = max(lead, step)
+    return lead
 
 
 def deck(title, body, control, header=None):
@@ -56,9 +75,14 @@ def simulate(name, text, workdir):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(workdir) / f"{name}.log").write_text(log + f"\nbench: ngspice ran {time.monotonic() - started:.1f} s\n")
-    if result.returncode != 0 or re.search(r"^\s*Error|failed!|Unable to open", log, re.MULTILINE):
+    lead = cosim_lead(log)
+    if lead > REVERSAL_LIMIT:
+        raise RuntimeError(f"{name}: the logic ran {lead:.3g} s ahead of ngspice, see {Path(workdir) / name}.log")
+    if result.returncode != 0 or re.search(r"^\s*Error|failed!|Unable to open", REVERSAL.sub("", log), re.MULTILINE):
         raise RuntimeError(f"{name}: ngspice failed, see {Path(workdir) / name}.log")
-    return figures(result.stdout)
+    found = figures(result.stdout)
+    found["cosim_lead"] = lead
+    return found
 
 
 def header(workdir, name, **settings):

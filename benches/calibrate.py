@@ -107,6 +107,7 @@ def main():
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
         "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
         "handshake_ns": handshake_margin(workdir / "sample_handshake"),
+        "cosim_lead_ps": sample["cosim_lead"] * 1e12,
     }
 
     # the error against the mismatch-free part is judged at the typical corner only

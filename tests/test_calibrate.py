@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -99,3 +100,39 @@ def test_mismatch_reads_the_header_switch(tmp_path, monkeypatch):
     header.write_text(".param MC_MM_SWITCH=on\n")
     with pytest.raises(RuntimeError):
         bench.mismatch()
+
+
+def shim_line(logic, spice):
+    return f"Error: time reversal ({logic}->{spice}) in Icarus Shim VPI!"
+
+
+def test_cosim_lead_is_the_largest_step_back():
+    log = "\n".join(["Note: ok", shim_line("0.00020328093", "0.0002032809241"), shim_line("1.5e-4", "1.49999e-4")])
+    assert bench.cosim_lead(log) == pytest.approx(1e-9, rel=1e-6)
+    log = "\n".join([shim_line("1.5e-4", "1.49999e-4"), shim_line("0.00020328093", "0.0002032809241")])
+    assert bench.cosim_lead(log) == pytest.approx(1e-9, rel=1e-6)
+    assert bench.cosim_lead(shim_line("0.00020328093", "0.0002032809241")) == pytest.approx(5.9e-12, rel=1e-3)
+    assert bench.cosim_lead("no reversal here") == 0
+
+
+def test_cosim_lead_rejects_a_garbled_or_forward_line():
+    with pytest.raises(ValueError):
+        bench.cosim_lead("Error: time reversal (0.0002->) in Icarus Shim VPI!")
+    with pytest.raises(ValueError):
+        bench.cosim_lead(shim_line("1e-4", "2e-4"))
+
+
+def test_a_lead_of_the_logic_fails_the_run_only_beyond_its_limit(tmp_path, monkeypatch):
+    def fake_run(log):
+        def run(*args, **kwargs):
+            return subprocess.CompletedProcess(args, 0, stdout="figure vref = 1.2\n" + log, stderr="")
+        return run
+
+    monkeypatch.setattr(bench.subprocess, "run", fake_run(shim_line("2.0e-4", "1.99999999e-4")))
+    assert bench.simulate("small", "* deck", tmp_path)["cosim_lead"] == pytest.approx(1e-12, rel=1e-3)
+    monkeypatch.setattr(bench.subprocess, "run", fake_run(shim_line("2.0e-4", "1.9999e-4")))
+    with pytest.raises(RuntimeError):
+        bench.simulate("large", "* deck", tmp_path)
+    monkeypatch.setattr(bench.subprocess, "run", fake_run("Error: singular matrix"))
+    with pytest.raises(RuntimeError):
+        bench.simulate("other", "* deck", tmp_path)
