@@ -14,7 +14,7 @@ C {iopin.sym} -400 -420 0 0 {name=p7 lab=NR}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=DEC}
 C {iopin.sym} -400 -360 0 0 {name=p9 lab=RDY}
 T {offset-storing preamplifier, StrongARM latch and capture latches, no static current while NR is low} 0 -700 0 0 0.25 0.25 {}
-T {a capture latch keeps the decision and RDY follows it, DEC, RDY and the regenerated latch hold until STROBE falls with CLK} 0 -660 0 0 0.2 0.2 {}
+T {a capture latch keeps the decision and RDY follows it, DEC and RDY hold until STROBE falls with CLK} 0 -660 0 0 0.2 0.2 {}
 T {control complements} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MSTBP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VBAT}
@@ -26,9 +26,9 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=STROBEB}
 C {lab_pin.sym} 280 30 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 240 0 0 0 {name=l7 lab=STROBE}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MSTRP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MSTRP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VBAT}
-C {lab_pin.sym} 540 30 0 0 {name=l10 lab=STR}
+C {lab_pin.sym} 540 30 0 0 {name=l10 lab=SPU}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=STROBEB}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VBAT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=MSTRN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -36,7 +36,19 @@ C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=STR}
 C {lab_pin.sym} 800 30 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=STROBEB}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
-T {minimum-size VBAT inverters, STR drives the latch} 0 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=MSTRQ L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=lq1 lab=SPU}
+C {lab_pin.sym} 1060 30 0 0 {name=lq2 lab=STR}
+C {lab_pin.sym} 1020 0 0 0 {name=lq3 lab=EQ}
+C {lab_pin.sym} 1060 0 0 0 {name=lq4 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 0 0 0 {name=MSTRE L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=lq5 lab=STR}
+C {lab_pin.sym} 1320 30 0 0 {name=lq6 lab=VSS}
+C {lab_pin.sym} 1280 0 0 0 {name=lq7 lab=EQ}
+C {lab_pin.sym} 1320 0 0 0 {name=lq8 lab=VSS}
+T {minimum-size VBAT gates, STR drives the latch} 0 90 0 0 0.15 0.15 {}
+T {STR is STROBE and not EQ: the latch resets once EQ rises after the capture, while EQ still holds its inputs, because a reset after their release kicks them by about 1 V} 0 120 0 0 0.15 0.15 {}
+T {series PMOS at twice the width keep the rise of STR} 0 150 0 0 0.15 0.15 {}
 T {latch input reset with EQ} 0 240 0 0 0.3 0.3 {}
 T {the preamplifier takes about 1 us to respond, so the order in which EQ releases OUT, CREF and the latch inputs does not matter} 0 330 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MXBP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -191,17 +191,34 @@ C {lab_pin.sym} 240 2240 0 0 {name=l119 lab=NR}
 C {lab_pin.sym} 280 2240 0 0 {name=l120 lab=VSS}
 T {diode, strong inversion; NR also biases the comparator preamplifier, which therefore runs only while HOLD is high} 240 2285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2240 0 0 {name=MNC L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 2210 0 0 {name=l121 lab=VGR}
+C {lab_pin.sym} 540 2210 0 0 {name=l121 lab=VGD}
 C {lab_pin.sym} 540 2270 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 500 2240 0 0 {name=l123 lab=NR}
 C {lab_pin.sym} 540 2240 0 0 {name=l124 lab=VSS}
-T {copy sinking from the VGR diode} 500 2285 0 0 0.15 0.15 {}
+T {copy sinking from the VGR diode through its drain VGD} 500 2285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 2240 0 0 {name=MOFF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 2210 0 0 {name=l125 lab=NR}
 C {lab_pin.sym} 800 2270 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 760 2240 0 0 {name=l127 lab=HOLDB}
 C {lab_pin.sym} 800 2240 0 0 {name=l128 lab=VSS}
 T {clamps the diode off while HOLD is low} 760 2285 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2240 0 0 {name=MVGD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 2210 0 0 {name=lvd1 lab=VGD}
+C {lab_pin.sym} 1060 2270 0 0 {name=lvd2 lab=VGR}
+C {lab_pin.sym} 1020 2240 0 0 {name=lvd3 lab=HOLD}
+C {lab_pin.sym} 1060 2240 0 0 {name=lvd4 lab=VSS}
+T {closes the diode while HOLD is high} 1020 2285 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2240 0 0 {name=MVPP L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1320 2210 0 0 {name=lvp1 lab=VG}
+C {lab_pin.sym} 1320 2270 0 0 {name=lvp2 lab=VGR}
+C {lab_pin.sym} 1280 2240 0 0 {name=lvp3 lab=HOLD}
+C {lab_pin.sym} 1320 2240 0 0 {name=lvp4 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 2240 0 0 {name=MVPN L=0.5 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1580 2210 0 0 {name=lvn1 lab=VG}
+C {lab_pin.sym} 1580 2270 0 0 {name=lvn2 lab=VGR}
+C {lab_pin.sym} 1540 2240 0 0 {name=lvn3 lab=HOLDB}
+C {lab_pin.sym} 1580 2240 0 0 {name=lvn4 lab=VSS}
+T {VGR on VG while HOLD is low, as SW, so the replica starts a calibration from the held level instead of a floating gate about 0.4 V higher, which took about 150 us to settle at slow_cold} 1280 2285 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2500 0 0 {name=MPG1 L=20 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 0 {name=l129 lab=mpg1}
 C {lab_pin.sym} 20 2470 0 0 {name=l130 lab=VBAT}
@@ -269,7 +286,7 @@ C {lab_pin.sym} 1060 2690 0 0 {name=l178 lab=mpg12}
 C {lab_pin.sym} 1020 2720 0 0 {name=l179 lab=VGR}
 C {lab_pin.sym} 1060 2720 0 0 {name=l180 lab=VBAT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2720 0 0 {name=MPG14 L=20 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1320 2750 0 0 {name=l181 lab=VGR}
+C {lab_pin.sym} 1320 2750 0 0 {name=l181 lab=VGD}
 C {lab_pin.sym} 1320 2690 0 0 {name=l182 lab=mpg13}
 C {lab_pin.sym} 1280 2720 0 0 {name=l183 lab=VGR}
 C {lab_pin.sym} 1320 2720 0 0 {name=l184 lab=VBAT}
