@@ -252,3 +252,18 @@ Findings on the first landed circuit
      - serious
      - The benches' operating point hint places the emitters at 0.62 V. The start-up cell's sensing still rests on leakage and is not fixed.
      - Open, see the note on the state of 5 nA
+   * - Calibrate runs failed on the co-simulation's time reversal message
+     - typical sample 11 and eight samples at slow_cold and fast_hot. The runs had ended with every figure, and the logic was 1.3 to 20 ps ahead of ngspice.
+     - moderate
+     - The benches read the lead of the logic from the message and fail a run only beyond 1 ns, well below the 20 ns handshake margin.
+     - ``tests/test_calibrate.py``, ``calibrate.cosim_lead_ps``
+   * - The latch reset kicked the stored offset
+     - slow_cold sample 12, calibrate bench. The latch reset at the CLK fall lifted the released latch inputs 0.95 V above VBAT, and the bit-4 strobe decided low with OUT 754 mV above CREF (code 48, 3.8 mV).
+     - serious
+     - The latch resets when EQ rises, while its inputs are still held.
+     - ``offset_residual``
+   * - The replica gate started a calibration 0.43 V off
+     - slow_cold sample 12, calibrate bench. VGR floated while HOLD was low and was still 0.27 V high at the MSB strobe, which kept the MSB (code 32, 366 uV).
+     - serious
+     - VGR is tied to VG while HOLD is low, with the replica diode's drain opened, so it starts from the held level.
+     - ``offset_residual``
