@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/smivr
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_4v2,fast_hot_2v4,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES := loop block_ota_offset ready
+CROSSING_BENCHES := loop block_ota_offset ready dac decision levelshift
 
 .PHONY: all netlist logic layout layout-png sim test plots crossings clean
 

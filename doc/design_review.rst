@@ -267,3 +267,13 @@ Findings on the first landed circuit
      - serious
      - VGR is tied to VG while HOLD is low, with the replica diode's drain opened, so it starts from the held level.
      - ``offset_residual``
+   * - A plain Newton start overflowed a DAC resistor model
+     - slow_cold sample 1, calibrate bench. The operating point reached gmin stepping through an overflow error, and the bench failed the run.
+     - moderate
+     - The analog top's operating point starts with gmin stepping from the hint (noopiter).
+     - ``offset_residual``
+   * - The trim step still settles when READY rises
+     - slow_cold sample 10, startup bench by hand. A calibration on READY ended 0.39% above the calibration of the settled part.
+     - serious
+     - Not fixed yet.
+     - Open, see the note on the trim step at READY
