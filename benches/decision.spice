@@ -27,14 +27,15 @@ xota vbat 0 vg tail inp a out 0 0 0 0 0 0 hold smivref_ota
 * hold cell with the input short on A; B sits on A
 xhold vbat 0 vg out a a ina cref vgr rpl hold short equalize nr smivref_hold
 
-* input error: during the operating point a bench loop finds the input that holds OUT at VGR, and the
-* transients apply that input plus or minus 100 uV for three strobes and plus or minus 6 mV for the
-* fourth, as at the MSB; the large step comes in the third equalize
-bin inp ina v = v(loop)*0.02*tanh(5e4*(v(vgr)-v(out))) + v(offset) + v(large)*v(step)
+* input error: during the operating point a bench loop finds the input that holds OUT at VGR, and each
+* transient applies that input plus the error of each strobe: +100 uV twice, -100 uV twice, then +6 mV
+* and -6 mV as at the MSB; the repeats keep a decision after one of the same sign, where the latch once
+* kept a memory; each step comes 1 us into the equalize before its strobe
+bin inp ina v = v(loop)*0.02*tanh(5e4*(v(vgr)-v(out))) + v(offset) + v(runsel)*v(error)
 vloop loop 0 0
 voffset offset 0 0
-vlarge large 0 0
-vstep step 0 pwl(0 0 {tfirst+2.5*tclk+1u} 0 {tfirst+2.5*tclk+1.1u} 1)
+verror error 0 pwl(0 100u {tfirst+1.5*tclk+1u} 100u {tfirst+1.5*tclk+1.1u} -100u
++ {tfirst+3.5*tclk+1u} -100u {tfirst+3.5*tclk+1.1u} 6m {tfirst+4.5*tclk+1u} 6m {tfirst+4.5*tclk+1.1u} -6m)
 
 xcomp vbat 0 equalize strobe out cref nr dec rdy smivref_comp
 
@@ -69,37 +70,22 @@ xbuf_dec dec_s 0 0 vdig vdig dec_d sky130_fd_sc_hd__buf_1
 xbuf_rdy rdy_s 0 0 vdig vdig rdy_d sky130_fd_sc_hd__buf_1
 
 .control
-save v(clk) v(dec_d) v(rdy_d) v(out) v(vgr) v(inp) v(ina)
+save v(clk) v(dec_d) v(rdy_d) v(error) v(out) v(vgr) v(inp) v(ina)
 alter vloop dc=1
 op
 let zero_uv = 1e6*(v(inp)-v(ina))
 let settle_uv = 1e6*(v(out)-v(vgr))
 echo "zero_input_uv = $&zero_uv"
 echo "zero_settle_uv = $&settle_uv"
-set zero = "$&zero_uv"
+let zero_v = 1e-6*zero_uv
 alter vloop dc=0
 alter vrun dc=1
 
-* four strobes of each sign at two step limits; tran ends just after the fourth CLK fall
-let offset = $zero*1e-6 + 100e-6
-alter voffset dc=$&offset
-alter vlarge dc=5.9e-3
-tran 10n 128.1u 0 2u
-wrdata decision_positive_2u v(clk) v(dec_d) v(rdy_d)
-let offset = $zero*1e-6 - 100e-6
-alter voffset dc=$&offset
-alter vlarge dc=-5.9e-3
-tran 10n 128.1u 0 2u
-wrdata decision_negative_2u v(clk) v(dec_d) v(rdy_d)
-let offset = $zero*1e-6 + 100e-6
-alter voffset dc=$&offset
-alter vlarge dc=5.9e-3
-tran 10n 128.1u 0 0.2u
-wrdata decision_positive_0.2u v(clk) v(dec_d) v(rdy_d)
-let offset = $zero*1e-6 - 100e-6
-alter voffset dc=$&offset
-alter vlarge dc=-5.9e-3
-tran 10n 128.1u 0 0.2u
-wrdata decision_negative_0.2u v(clk) v(dec_d) v(rdy_d)
+* the six strobes at each step limit; the run ends just before the sixth CLK fall, which starts no decision
+alter voffset dc=$&zero_v
+tran 10n 188u 0 2u
+wrdata decision_2u v(clk) v(dec_d) v(rdy_d) v(error)
+tran 10n 188u 0 0.2u
+wrdata decision_0.2u v(clk) v(dec_d) v(rdy_d) v(error)
 .endc
 .end

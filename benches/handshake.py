@@ -60,10 +60,17 @@ def handshake_ns(phases):
 
 
 def wrong_decisions(phases, expected):
-    """Phases whose decision is missing, doubled or of the wrong sign."""
+    """Phases whose decision is missing, doubled or not the expected one, given one expected decision a phase."""
     if not phases:
         raise ValueError("no CLK high phase in the run")
-    return sum(1 for p in phases if p["ready"] is None or p["extra"] or p["dec"] != expected)
+    if len(phases) != len(expected):
+        raise ValueError(f"{len(phases)} CLK high phases against {len(expected)} expected decisions")
+    return sum(1 for p, high in zip(phases, expected) if p["ready"] is None or p["extra"] or p["dec"] != high)
+
+
+def applied_errors(times, error, phases):
+    """The input error at the start of each CLK high phase, when the comparator is strobed."""
+    return [level_at(times, error, p["start"]) for p in phases]
 
 
 def read_columns(path, count):

@@ -25,15 +25,22 @@ let ready_ms = 1e3 * (t_ready - t_battery)
 let settled_pct = 100 * abs(vref_ready / vref_end - 1)
 set ready_long = $&ready_ms
 set settled_long = $&settled_pct
+set vref_end_long = $&vref_end
 
-tran 0.2u 6m 0 1u uic
+* the short steps only until 1 ms after READY of the long ones, against the same VREF at 6 ms;
+* a READY later than that fails the measure and voids the run
+let tshort = t_ready + 1m
+if tshort gt 6m
+  let tshort = 6m
+end
+set tshort = $&tshort
+tran 0.2u $tshort 0 1u uic
 let vready = 0.5 * mean(v(vdig))
 meas tran t_battery when v(vbat)=2.4 rise=1
 meas tran t_ready when v(xanalog.ready)=$&vready rise=1
 meas tran vref_ready find v(vref) at=$&t_ready
-meas tran vref_end find v(vref) at=6m
 let ready_short = 1e3 * (t_ready - t_battery)
-let settled_short = 100 * abs(vref_ready / vref_end - 1)
+let settled_short = 100 * abs(vref_ready / $vref_end_long - 1)
 
 let ready_ms = max($ready_long, ready_short)
 let ready_step_ms = abs($ready_long - ready_short)

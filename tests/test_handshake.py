@@ -45,8 +45,8 @@ def test_dec_rising_after_rdy_is_a_short_hold_and_a_low_decision():
     phases = run([100 * NS, 1100 * NS], [260 * NS, 1105 * NS], [250 * NS, 1106 * NS])
     assert phases[0]["dec"] is False
     assert handshake.handshake_ns(phases) == pytest.approx(10, abs=1.5)
-    assert handshake.wrong_decisions(phases, True) == 1
-    assert handshake.wrong_decisions(phases, False) == 0
+    assert handshake.wrong_decisions(phases, [True]) == 1
+    assert handshake.wrong_decisions(phases, [False]) == 0
 
 
 def test_dec_falling_before_clk_ends_the_hold():
@@ -70,8 +70,33 @@ def test_smallest_margin_is_found_in_either_order():
 def test_a_phase_without_ready_counts_as_wrong():
     phases = run([100 * NS, 600 * NS, 1100 * NS, 1600 * NS], [], [200 * NS, 606 * NS])
     assert [p["ready"] is None for p in phases] == [False, True]
-    assert handshake.wrong_decisions(phases, False) == 1
+    assert handshake.wrong_decisions(phases, [False, False]) == 1
     assert handshake.handshake_ns(phases) == pytest.approx(200, abs=1.5)
+
+
+def test_each_phase_is_judged_against_its_own_decision():
+    # DEC high in the first and third phases, low in the second and fourth
+    clk = [100 * NS, 600 * NS, 1100 * NS, 1600 * NS, 2100 * NS, 2600 * NS, 3100 * NS, 3600 * NS]
+    dec = [150 * NS, 605 * NS, 2150 * NS, 2605 * NS]
+    rdy = [200 * NS, 606 * NS, 1200 * NS, 1606 * NS, 2200 * NS, 2606 * NS, 3200 * NS, 3606 * NS]
+    phases = run(clk, dec, rdy, end=4000 * NS)
+    assert [p["dec"] for p in phases] == [True, False, True, False]
+    assert handshake.wrong_decisions(phases, [True, False, True, False]) == 0
+    assert handshake.wrong_decisions(phases, [False, True, True, False]) == 2
+    assert handshake.wrong_decisions(phases, [True, True, True, True]) == 2
+    with pytest.raises(ValueError):
+        handshake.wrong_decisions(phases, [True, False, True])
+    with pytest.raises(TypeError):
+        handshake.wrong_decisions(phases, True)
+
+
+def test_input_error_is_read_at_each_strobe():
+    times = [i * 10 * NS for i in range(401)]
+    clk = [HIGH if 1000 * NS <= t < 1500 * NS or 2500 * NS <= t < 3000 * NS else 0.0 for t in times]
+    error = [100e-6 if t < 2000 * NS else -6e-3 for t in times]
+    phases = handshake.strobes(times, clk, clk, clk, HIGH / 2)
+    assert [p["start"] for p in phases] == pytest.approx([995 * NS, 2495 * NS])
+    assert handshake.applied_errors(times, error, phases) == pytest.approx([100e-6, -6e-3])
 
 
 def test_no_ready_at_all_fails():
@@ -79,7 +104,7 @@ def test_no_ready_at_all_fails():
     with pytest.raises(ValueError):
         handshake.handshake_ns(phases)
     with pytest.raises(ValueError):
-        handshake.wrong_decisions([], True)
+        handshake.wrong_decisions([], [True])
 
 
 def test_wrdata_columns_are_read_and_garbled_files_fail(tmp_path):
@@ -121,3 +146,55 @@ def test_calibrate_reads_its_own_waveform_file(tmp_path):
     path.write_text(" 0 0 0 0\n")
     with pytest.raises(ValueError):
         calibrate.handshake_margin(path)
+
+
+def test_decision_sequence_is_checked_against_the_plan():
+    import decision_post
+    plan = (100e-6, -100e-6, 6e-3, -6e-3)
+    assert decision_post.expected_decisions([100.2e-6, -99.5e-6, 6e-3, -6.01e-3], plan) == [True, False, True, False]
+    with pytest.raises(ValueError):
+        decision_post.expected_decisions([100e-6, 100e-6, 6e-3, -6e-3], plan)
+    with pytest.raises(ValueError):
+        decision_post.expected_decisions([100e-6, -100e-6, 6e-3], plan)
+    with pytest.raises(ValueError):
+        decision_post.expected_decisions([100e-6, -100e-6, 5.9e-3, -6e-3], plan)
+    assert decision_post.expected_decisions(list(decision_post.SEQUENCE)) == [e > 0 for e in decision_post.SEQUENCE]
+    assert sorted(set(decision_post.SEQUENCE)) == [-6e-3, -100e-6, 100e-6, 6e-3]
+
+
+def test_decision_post_reads_both_runs_and_fails_on_a_missing_one(tmp_path, monkeypatch, capsys):
+    import decision_post
+    plan = decision_post.SEQUENCE
+    period, high = 1000 * NS, 500 * NS
+    times = [i * 2 * NS for i in range(int((len(plan) + 1) * period / (2 * NS)) + 1)]
+
+    def waveform(rdy_delay):
+        rows = []
+        for t in times:
+            phase = int(t // period) - 1
+            within = t - (phase + 1) * period
+            strobed = 0 <= phase < len(plan) and within < high
+            clk = HIGH if strobed else 0.0
+            dec = HIGH if strobed and plan[phase] > 0 and within >= 20 * NS else 0.0
+            rdy = HIGH if strobed and within >= 20 * NS + rdy_delay else 0.0
+            # the next strobe's error is applied 200 ns into each CLK high phase
+            error = plan[min(max(int((t - period - 200 * NS) // period) + 1, 0), len(plan) - 1)]
+            rows.append(f" {t:.6e} {clk} {t:.6e} {dec} {t:.6e} {rdy} {t:.6e} {error}\n")
+        return "".join(rows)
+
+    (tmp_path / "decision_2u").write_text(waveform(60 * NS))
+    (tmp_path / "decision_0.2u").write_text(waveform(40 * NS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decision_post.main()
+    out = capsys.readouterr().out
+    assert f"decisions = {2 * len(plan)}" in out
+    assert "wrong_decisions = 0" in out
+    margin = float(out.split("handshake_ns = ")[1].split()[0])
+    assert margin == pytest.approx(40, abs=2.5)
+    (tmp_path / "decision_2u").write_text(waveform(40 * NS))
+    (tmp_path / "decision_0.2u").write_text(waveform(60 * NS))
+    decision_post.main()
+    assert float(capsys.readouterr().out.split("handshake_ns = ")[1].split()[0]) == pytest.approx(40, abs=2.5)
+    (tmp_path / "decision_0.2u").unlink()
+    with pytest.raises(FileNotFoundError):
+        decision_post.main()
