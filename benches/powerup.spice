@@ -6,9 +6,10 @@ vbat vbat 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 {vdig*vdig_on}
 
 * host: the clock runs from 3.8 ms, or from 50 us when START follows READY, until DONE;
-* counted trains leave no breakpoints once they are over
-vclkraw clkraw 0 pulse(0 {vdig*vdig_on} 3.8m 20n 20n {tclk/2-20n} {tclk} {clocks})
-vclkfree clkfree 0 pulse(0 {vdig*vdig_on} 50u 20n 20n {tclk/2-20n} {tclk} {clocks})
+* counted trains leave no breakpoints once they are over, and a train that the case does not use,
+* or one without a logic rail, starts after the run, because its edges would still be breakpoints
+vclkraw clkraw 0 pulse(0 {vdig*vdig_on} {max(start_on_ready, 1-vdig_on) > 0.5 ? 1 : 3.8m} 20n 20n {tclk/2-20n} {tclk} {clocks})
+vclkfree clkfree 0 pulse(0 {vdig*vdig_on} {min(start_on_ready, vdig_on) > 0.5 ? 50u : 1} 20n 20n {tclk/2-20n} {tclk} {clocks})
 bclk clkgate 0 v = v(done) > {vdig/2} ? 0 : ({start_on_ready} > 0.5 ? v(clkfree) : v(clkraw))
 rclk clkgate clk 1k
 cclk clk 0 20f
