@@ -32,7 +32,7 @@ about L + 0.5, which is why it is trimmed.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches in `signoff/smivref.toml` made on the committed design just before its last whole CI run, bench by bench. The whole circuit is simulated in ngspice with the kit's models, with the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction) and every other cell from its schematic, with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and mismatch rows use 16 fixed samples.
+The figures below come from `signoff sim` runs of the benches in `signoff/smivref.toml`, bench by bench, made before the latch reset was moved to EQ and the replica gate was tied to VG while HOLD is low. After those changes, calibrate runs at slow_cold gave at most 117 uV of residual offset for every sample but 9 and 14, the mismatch-free part 13 uV, and the decision bench 0 wrong decisions over 16 samples at slow_cold. The whole circuit is simulated in ngspice with the kit's models, with the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction) and every other cell from its schematic, with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and mismatch rows use 16 fixed samples.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
