@@ -270,8 +270,8 @@ Findings on the first landed circuit
    * - A plain Newton start overflowed a DAC resistor model
      - slow_cold sample 1, calibrate bench. The operating point reached gmin stepping through an overflow error, and the bench failed the run.
      - moderate
-     - The analog top's operating point starts with gmin stepping from the hint (noopiter).
-     - ``offset_residual``
+     - Starting the operating point with gmin stepping (noopiter) was tried and withdrawn, because at fast_hot and in other runs of CI gmin and source stepping then failed and the transient started from a wrong point. Not fixed.
+     - Open, ``offset_residual``
    * - The trim step still settles when READY rises
      - slow_cold sample 10, startup bench by hand. A calibration on READY ended 0.39% above the calibration of the settled part.
      - serious
