@@ -11,7 +11,9 @@ import calibrate
 TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
 SETTLE = 4e-3
-HOLD = 3e-3
+# the replica gate on VG slows the start from the held gate, and at slow_cold 0 C VREF still moved
+# by 110 uV in the half millisecond before a ramp at 3 ms
+HOLD = 4e-3
 SETTLED = 100e-6
 
 
