@@ -1,4 +1,4 @@
-"""Calibration of one sample and of the mismatch-free part, two ngspice runs in one bench."""
+"""Calibration of the part or of one sample, and at the typical corner of the mismatch-free part that the samples share."""
 
 import os
 import sys
@@ -87,16 +87,33 @@ def control(name):
     return lines
 
 
-def simulate(name, workdir, header=None):
+def deck(name, header=None):
     body = (bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
             + bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog."))
-    text = bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
-    return bench.simulate(name, text, workdir)
+    return bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
+
+
+def shared(workdir, header=None, wait=True):
+    """The calibration of the mismatch-free part, which the benches of a corner run once between them."""
+    return bench.shared("calibration", deck("calibration", header), workdir, wait=wait, keep=("calibration_handshake",))
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    sample = simulate("sample", workdir)
+
+    # the error against the mismatch-free part is judged at the typical corner only
+    typical = os.environ.get("SIGNOFF_CORNER") == "typical"
+    sampled = bench.mismatch()
+    nominal = None
+    if typical and sampled:
+        # with its mismatch switched off and a fixed seed, a sample's header is the corner's own, so the
+        # samples share the mismatch-free part with the runs without mismatch. a sample that finds it
+        # being simulated runs its own part first and then waits for it.
+        nominal_header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
+        nominal = shared(workdir, nominal_header, wait=False)
+
+    name = "sample" if sampled else "calibration"
+    sample = bench.simulate(name, deck(name), workdir) if sampled else shared(workdir)
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],
@@ -106,16 +123,15 @@ def main():
         "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
         "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
-        "handshake_ns": handshake_margin(workdir / "sample_handshake"),
+        "handshake_ns": handshake_margin(workdir / f"{name}_handshake"),
         "cosim_lead_ps": sample["cosim_lead"] * 1e12,
     }
 
-    # the error against the mismatch-free part is judged at the typical corner only
-    if os.environ.get("SIGNOFF_CORNER") == "typical":
-        if bench.mismatch():
-            nominal = simulate("nominal", workdir, header=bench.header(workdir, "header_nominal.spice", mismatch=0))
-        else:
+    if typical:
+        if not sampled:
             nominal = sample
+        elif nominal is None:
+            nominal = shared(workdir, nominal_header)
         results.update({
             "vref_nominal": nominal["vref_end"],
             "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),

@@ -46,11 +46,15 @@ def control():
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    reference = calibrate.simulate("reference", workdir)["vref_end"]
+
+    # the reference is the calibration that the calibrate bench runs at this corner. when another run
+    # is simulating it, the ramp runs here first.
+    reference = calibrate.shared(workdir, wait=False)
 
     body = bench.fixture("smivref_chip.spice") + bench.fixture("startup_ramp.spice")
     vdig = bench.simulate("startup", bench.deck("smivref start-up from a battery ramp", body, control()),
                           workdir)["vdig"]
+    reference = (reference or calibrate.shared(workdir))["vref_end"]
     times, (vbat, vref, ready, done) = bench.read_wrdata(workdir / "startup.txt", 4)
 
     t_battery = crossing(times, vbat, BATTERY_MIN)

@@ -116,7 +116,9 @@ def main(argv):
         sys.exit("usage: sweep.py line|tempco")
     kind = argv[1]
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    trimmed = calibrate.simulate("trim", workdir, header=bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
+    # the trim header replaces the conditions that the line and tempco runs of a corner differ in, so
+    # they share one calibration, which at the typical corner is also the calibrate bench's
+    trimmed = calibrate.shared(workdir, bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
     code = calibrate.trim_code([trimmed[f"bit{bit}"] for bit in range(6)], trimmed["vdig"])
     state = {node: trimmed[f"state_{node}"] for node in calibrate.STATE_NODES}
     state["vref"] = trimmed["vref_end"]

@@ -139,7 +139,7 @@ def test_calibrate_reads_its_own_waveform_file(tmp_path):
     times, clk = square([100 * NS, 1100 * NS], 2000 * NS)
     _, dec = square([150 * NS, 1105 * NS], 2000 * NS)
     _, rdy = square([250 * NS, 1106 * NS], 2000 * NS)
-    path = tmp_path / "sample_handshake"
+    path = tmp_path / "calibration_handshake"
     path.write_text("".join(f" {t:.6e} {c:.3f} {t:.6e} {d:.3f} {t:.6e} {r:.3f}\n"
                             for t, c, d, r in zip(times, clk, dec, rdy)))
     assert calibrate.handshake_margin(path) == pytest.approx(100, abs=1.5)

@@ -69,6 +69,8 @@ listed in `signoff/pending` with their reasons.
 | `make test` | what CI runs: the build, the unit tests of the measurement code, and `signoff run signoff/smivref.toml` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical-corner runs of the last `make test` |
 
+Command benches that simulate the same deck run it once and share its figures through `build/shared`. The typical corner's samples share the mismatch-free calibration that they are compared with, and the start-up, line and tempco benches share with the calibrate bench the calibration that they start from. A shared run is found by a digest of its deck and of every file that the deck reads, so a changed netlist, header or logic image runs the deck again. `make clean` removes the shared runs.
+
 ## Files
 
 | Folder | Contents |
