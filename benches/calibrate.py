@@ -1,6 +1,7 @@
 """Calibration of the part or of one sample, and at the typical corner of the mismatch-free part that the samples share."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,8 @@ END = 3.0e-3
 STATE_NODES = ("vg", "a", "b", "e8", "top2", "tail")
 EARLIER = END - 0.5e-3
 UNTRIMMED_AT = 55e-6
+OPERATING_POINT = "operating_point.ic"
+NODE = re.compile(r"\.ic v\(([^()\s]+)\) = (\S+)")
 
 
 def trim_code(levels, vdig):
@@ -87,10 +90,38 @@ def control(name):
     return lines
 
 
-def deck(name, header=None):
-    body = (bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
-            + bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog."))
-    return bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
+def nodeset(path):
+    """The .nodeset lines for the node voltages that ngspice's wrnodev wrote as .ic lines."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = NODE.fullmatch(line.strip())
+        if not found:
+            raise ValueError(f"{path}: a line does not read as a node voltage: {line!r}")
+        lines.append(f".nodeset v({found[1]})={float(found[2]):.12g}")
+    if not lines:
+        raise ValueError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def deck(name, header=None, hint=None, control_lines=None):
+    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
+    body += hint or bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog.")
+    return bench.deck(f"smivref calibration, {name}", body, control_lines or control(name), header=header)
+
+
+def operating_point(workdir):
+    """The operating point of the mismatch-free part at this corner, as a hint for a sample's own.
+
+    From the general hint, the search for some samples overflowed a DAC resistor's expression or ended in
+    the dead state of the core, while from the mismatch-free point it converges at once; whether the core
+    leaves its dead state is the dead_core bench's question."""
+    header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
+    lines = ["op", f"wrnodev {OPERATING_POINT}", "let vref_op = v(vref)", 'echo "figure vref_op = $&vref_op"']
+    bench.shared("operating_point", deck("operating_point", header, control_lines=lines), workdir,
+                 keep=(OPERATING_POINT,))
+    return nodeset(Path(workdir) / OPERATING_POINT)
 
 
 def shared(workdir, header=None, wait=True):
@@ -113,7 +144,10 @@ def main():
         nominal = shared(workdir, nominal_header, wait=False)
 
     name = "sample" if sampled else "calibration"
-    sample = bench.simulate(name, deck(name), workdir) if sampled else shared(workdir)
+    if sampled:
+        sample = bench.simulate(name, deck(name, hint=".options itl1=400\n" + operating_point(workdir)), workdir)
+    else:
+        sample = shared(workdir)
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],

@@ -136,3 +136,23 @@ def test_a_lead_of_the_logic_fails_the_run_only_beyond_its_limit(tmp_path, monke
     monkeypatch.setattr(bench.subprocess, "run", fake_run("Error: singular matrix"))
     with pytest.raises(RuntimeError):
         bench.simulate("other", "* deck", tmp_path)
+
+
+def test_nodeset_reads_the_node_voltages_that_wrnodev_writes(tmp_path):
+    path = tmp_path / "operating_point.ic"
+    path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
+                    ".ic v(vbat) = 3\n.ic v(xchip.xanalog.vg) = 1.7750012\n.ic v(vref) = -2.5e-3\n")
+    assert calibrate.nodeset(path) == (".nodeset v(vbat)=3\n.nodeset v(xchip.xanalog.vg)=1.7750012\n"
+                                       ".nodeset v(vref)=-0.0025\n")
+
+
+def test_nodeset_fails_on_a_garbled_line_or_an_empty_file(tmp_path):
+    path = tmp_path / "operating_point.ic"
+    path.write_text(".ic v(vbat) = 3\n.ic v(vg) 1.77\n")
+    with pytest.raises(ValueError):
+        calibrate.nodeset(path)
+    path.write_text("* Recorded at simulation time: 0\n")
+    with pytest.raises(ValueError):
+        calibrate.nodeset(path)
+    with pytest.raises(OSError):
+        calibrate.nodeset(tmp_path / "missing.ic")
