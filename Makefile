@@ -9,7 +9,7 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/smivr
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_4v2,fast_hot_2v4,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES := loop block_ota_offset ready dac decision levelshift
+CROSSING_BENCHES := loop block_ota_offset ready dac decision levelshift calibrate
 
 .PHONY: all netlist logic layout layout-png sim test plots crossings clean
 
@@ -52,7 +52,8 @@ test: all
 plots:
 	python3 doc/plots.py
 
-# the shortest bench of each block at the crossings of the specification's ranges, outside CI
+# the shortest bench of each block, and the mismatch-free calibration, at the crossings of the
+# specification's ranges, outside CI
 crossings: all
 	@mkdir -p $(BUILD)
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \

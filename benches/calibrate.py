@@ -54,7 +54,7 @@ def handshake_margin(path):
 
 def control(name):
     # measure names must differ from node names, or the measure replaces the node's vector
-    nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
+    nodes = "v(vdig) v(vref) v(ready) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
     nodes += "".join(f" v(xchip.xanalog.{node})" for node in STATE_NODES)
@@ -63,6 +63,7 @@ def control(name):
              f"wrdata {name}_handshake v(clk) v(xchip.dec_b) v(xchip.rdy_b)",
              "let vhalf = 0.5 * mean(v(vdig))",
              "let load = v(xchip.xanalog.xota.dp) - v(xchip.xanalog.xota.dn)",
+             "meas tran ready_start find v(ready) at=0",
              f"meas tran vref_untrimmed find v(vref) at={UNTRIMMED_AT}",
              "meas tran t_start when v(start)=$&vhalf rise=1",
              "meas tran t_done when v(done)=$&vhalf rise=1",
@@ -79,19 +80,43 @@ def control(name):
              "meas tran load_strobe find load at=$&t_strobe"]
     lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}" for bit in range(6)]
     lines += [f"meas tran state_{node} find v(xchip.xanalog.{node}) at={END}" for node in STATE_NODES]
-    names = ["vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb", "ibat",
-             "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
+    names = ["ready_start", "vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb",
+             "ibat", "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
     names += [f"state_{node}" for node in STATE_NODES]
     lines += [f'echo "figure {name} = $&{name}"' for name in names]
     lines += ["let vdig_level = mean(v(vdig))", 'echo "figure vdig = $&vdig_level"']
     return lines
 
 
-def simulate(name, workdir, header=None):
+def ready_low_at_start(log):
+    """True when a run's log shows READY low at its operating point."""
+    found = dict(bench.FIGURE.findall(Path(log).read_text()))
+    try:
+        return float(found["ready_start"]) < 0.5 * float(found["vdig"])
+    except (KeyError, ValueError):
+        return False
+
+
+def run(name, workdir, header, hint):
     body = (bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
-            + bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog."))
+            + bench.fixture(hint).replace("PREFIX.", "xchip.xanalog."))
     text = bench.deck(f"smivref calibration, {name}", body, control(name), header=header)
     return bench.simulate(name, text, workdir)
+
+
+def simulate(name, workdir, header=None):
+    try:
+        return run(name, workdir, header, "nodeset.spice")
+    except RuntimeError:
+        log = Path(workdir) / f"{name}.log"
+        if not ready_low_at_start(log):
+            raise
+        log.rename(log.with_name(f"{name}_first_hint.log"))
+
+    # at ss, 4.2 V and 0 C the search from the hint ends with VREF at 0.48 V and READY low, and READY
+    # rises only after the last clock. Such a run is repeated from the hint of the slow part at 0 C, and
+    # a state that READY accepts, such as the state of 5 nA, stays as found.
+    return run(name, workdir, header, "nodeset_cold.spice")
 
 
 def main():

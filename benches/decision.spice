@@ -73,6 +73,17 @@ xbuf_rdy rdy_s 0 0 vdig vdig rdy_d sky130_fd_sc_hd__buf_1
 save v(clk) v(dec_d) v(rdy_d) v(error) v(out) v(vgr) v(inp) v(ina)
 alter vloop dc=1
 op
+
+* at ss, 4.2 V and 0 C gmin and source stepping fail from the noopiter start, and the fallback
+* transient ends with OUT at VBAT and the bench loop at its 20 mV limit. An OUT more than 10 mV from
+* VGR repeats every operating point of the run from a fresh circuit with the plain Newton start, after
+* which source stepping finds the point there.
+if abs(v(out) - v(vgr)) > 10m
+  reset
+  alter vloop dc=1
+  optran 1 1 1 100n 10u 0
+  op
+end
 let zero_uv = 1e6*(v(inp)-v(ina))
 let settle_uv = 1e6*(v(out)-v(vgr))
 echo "zero_input_uv = $&zero_uv"

@@ -28,6 +28,14 @@ cload vref 0 2p
 
 .control
 op
+
+* at ss, 4.2 V and 0 C the search ends with VREF at 0.5 V and READY low, a point that the start-up
+* cell leaves within 50 us of a transient. READY low sends each operating point of the run to a 10 ms
+* transient from zero, and a state that READY accepts stays as found.
+if v(ready) < 0.5 * v(vbat)
+  optran 0 0 0 10u 10m 0
+  op
+end
 echo "vref_op = $&v(vref)"
 
 * voltage injection
@@ -36,14 +44,17 @@ alter iprobe acmag=0
 ac dec 20 0.1 1meg
 let tv = -v(amp) / v(out)
 
+* a transient operating point numbers plots of its own, so the run is found by name
+set voltage_plot = $curplot
+
 * current injection
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 0.1 1meg
-let idrive = -ac2.i(vprobe)
+let idrive = -i(vprobe)
 let ti = -idrive / (idrive + 1)
 
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 let gain_db = db(t)
 let phase_deg = 180 / pi * cph(t)
 meas ac ugf_hz when gain_db=0 fall=1

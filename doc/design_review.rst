@@ -277,3 +277,8 @@ Findings on the first landed circuit
      - serious
      - Not fixed yet.
      - Open, see the note on the trim step at READY
+   * - The operating point search ended off the running state at slow transistors, 4.2 V and 0 C
+     - slow_cold_4v2, loop, decision and calibrate benches of the crossings. Gmin and source stepping failed, and the 10 us fallback transient ended with VREF at 0.5 V and READY low, or with OUT at VBAT in the decision bench. A transient leaves that point within 50 us.
+     - moderate
+     - The loop bench then takes its operating points from a 10 ms transient, the decision bench repeats them from a fresh circuit with a plain Newton start, and the calibrate bench repeats its run from a hint of the slow part at 0 C. A state that READY accepts stays as found.
+     - The crossings, see the note on the operating point at slow transistors, 4.2 V and 0 C

@@ -136,3 +136,13 @@ def test_a_lead_of_the_logic_fails_the_run_only_beyond_its_limit(tmp_path, monke
     monkeypatch.setattr(bench.subprocess, "run", fake_run("Error: singular matrix"))
     with pytest.raises(RuntimeError):
         bench.simulate("other", "* deck", tmp_path)
+
+
+def test_ready_at_start_is_read_from_the_figures_of_a_log(tmp_path):
+    log = tmp_path / "sample.log"
+    log.write_text("figure ready_start = 0.001\nfigure t_done = \nfigure vdig = 1.98\n")
+    assert calibrate.ready_low_at_start(log)
+    log.write_text("figure ready_start = 1.98\nfigure vdig = 1.98\n")
+    assert not calibrate.ready_low_at_start(log)
+    log.write_text("figure ready_start = \nfigure vdig = 1.98\n")
+    assert not calibrate.ready_low_at_start(log)

@@ -53,7 +53,7 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 | Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met |
 | Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met |
 
-The slow_cold samples 9 and 14 end in a state of 5 nA in which the start-up cell's sense line stays high, so the residual offset row stays open in `signoff/pending`. A calibration started on READY still trims with a DAC step that is settling, which the pending list also names. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.txt`; it has not been run yet.
+The slow_cold samples 9 and 14 end in a state of 5 nA in which the start-up cell's sense line stays high, so the residual offset row stays open in `signoff/pending`. A calibration started on READY still trims with a DAC step that is settling, which the pending list also names. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench and a mismatch-free calibration at the four crossings of the specification's ranges and writes `doc/crossings.txt`. Every figure there meets its row, among them a residual offset of at most 142 uV, a phase margin of at least 88.2 degrees and no wrong decision. At slow transistors, 4.2 V and 0 C the operating point search of the loop, decision and calibrate benches first ends off the running state, and those benches then repeat it, as the note on that operating point describes.
 
 ## Use
 
