@@ -150,7 +150,7 @@ def read_shared(path, key):
     return figures, log
 
 
-def shared(name, text, workdir, wait=True, keep=()):
+def shared(name, text, workdir, wait=True, keep=(), run=None):
     """simulate(name, text, workdir), run once for all runs whose decks have the same digest.
 
     The first run takes the lock and simulates; the others wait on the lock, read its figures and get
@@ -175,7 +175,7 @@ def shared(name, text, workdir, wait=True, keep=()):
                 shutil.copyfile(folder / file, Path(workdir) / file)
             log.write_text(f"bench: figures of {result}, whose run's log is {source}\n")
             return found
-        found = simulate(name, text, workdir)
+        found = (run or simulate)(name, text, workdir)
         for file in (*keep, log.name):
             shutil.copyfile(Path(workdir) / file, folder / file)
         part = folder / "figures.part"

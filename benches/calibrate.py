@@ -57,7 +57,7 @@ def handshake_margin(path):
 
 def control(name):
     # measure names must differ from node names, or the measure replaces the node's vector
-    nodes = "v(vdig) v(vref) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
+    nodes = "v(vdig) v(vref) v(ready) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
     nodes += "".join(f" v(xchip.xanalog.{node})" for node in STATE_NODES)
@@ -66,6 +66,7 @@ def control(name):
              f"wrdata {name}_handshake v(clk) v(xchip.dec_b) v(xchip.rdy_b)",
              "let vhalf = 0.5 * mean(v(vdig))",
              "let load = v(xchip.xanalog.xota.dp) - v(xchip.xanalog.xota.dn)",
+             "meas tran ready_start find v(ready) at=0",
              f"meas tran vref_untrimmed find v(vref) at={UNTRIMMED_AT}",
              "meas tran t_start when v(start)=$&vhalf rise=1",
              "meas tran t_done when v(done)=$&vhalf rise=1",
@@ -82,8 +83,8 @@ def control(name):
              "meas tran load_strobe find load at=$&t_strobe"]
     lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}" for bit in range(6)]
     lines += [f"meas tran state_{node} find v(xchip.xanalog.{node}) at={END}" for node in STATE_NODES]
-    names = ["vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb", "ibat",
-             "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
+    names = ["ready_start", "vref_untrimmed", "t_start", "t_done", "vref_end", "vref_earlier", "va", "vb",
+             "ibat", "load_ready", "load_release", "load_strobe"] + [f"bit{bit}" for bit in range(6)]
     names += [f"state_{node}" for node in STATE_NODES]
     lines += [f'echo "figure {name} = $&{name}"' for name in names]
     lines += ["let vdig_level = mean(v(vdig))", 'echo "figure vdig = $&vdig_level"']
@@ -105,10 +106,39 @@ def nodeset(path):
     return "\n".join(lines) + "\n"
 
 
-def deck(name, header=None, hint=None, control_lines=None):
-    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice")
-    body += hint or bench.fixture("nodeset.spice").replace("PREFIX.", "xchip.xanalog.")
+def hint(name):
+    return bench.fixture(name).replace("PREFIX.", "xchip.xanalog.")
+
+
+def deck(name, header=None, start=None, control_lines=None):
+    body = bench.fixture("smivref_chip.spice") + bench.fixture("calibrate.spice") + (start or hint("nodeset.spice"))
     return bench.deck(f"smivref calibration, {name}", body, control_lines or control(name), header=header)
+
+
+def ready_low_at_start(log):
+    """True when a run's log shows READY low at its operating point."""
+    found = dict(bench.FIGURE.findall(Path(log).read_text()))
+    try:
+        return float(found["ready_start"]) < 0.5 * float(found["vdig"])
+    except (KeyError, ValueError):
+        return False
+
+
+def run(name, text, workdir):
+    """bench.simulate, repeated from the hint of the slow part at 0 C where the general hint fails.
+
+    At ss, 4.2 V and 0 C the search from the general hint ends with VREF at 0.48 V and READY low, and
+    READY rises only after the last clock, so the run fails. Such a run is repeated from the cold hint,
+    and a state that READY accepts stays as found."""
+    general = hint("nodeset.spice")
+    try:
+        return bench.simulate(name, text, workdir)
+    except RuntimeError:
+        log = Path(workdir) / f"{name}.log"
+        if general not in text or not ready_low_at_start(log):
+            raise
+        log.rename(log.with_name(f"{name}_first_hint.log"))
+    return bench.simulate(name, text.replace(general, hint("nodeset_cold.spice")), workdir)
 
 
 def operating_point(workdir):
@@ -118,15 +148,26 @@ def operating_point(workdir):
     the dead state of the core, while from the mismatch-free point it converges at once; whether the core
     leaves its dead state is the dead_core bench's question."""
     header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
-    lines = ["op", f"wrnodev {OPERATING_POINT}", "let vref_op = v(vref)", 'echo "figure vref_op = $&vref_op"']
+    lines = ["op", f"wrnodev {OPERATING_POINT}", "let ready_start = v(ready)", "let vdig_level = v(vdig)",
+             'echo "figure ready_start = $&ready_start"', 'echo "figure vdig = $&vdig_level"']
+
+    def search(name, text, folder):
+        found = bench.simulate(name, text, folder)
+        if found["ready_start"] < 0.5 * found["vdig"]:
+            found = bench.simulate(name, text.replace(hint("nodeset.spice"), hint("nodeset_cold.spice")), folder)
+        if found["ready_start"] < 0.5 * found["vdig"]:
+            raise RuntimeError(f"the mismatch-free operating point has READY low, see {Path(folder) / name}.log")
+        return found
+
     bench.shared("operating_point", deck("operating_point", header, control_lines=lines), workdir,
-                 keep=(OPERATING_POINT,))
+                 keep=(OPERATING_POINT,), run=search)
     return nodeset(Path(workdir) / OPERATING_POINT)
 
 
 def shared(workdir, header=None, wait=True):
     """The calibration of the mismatch-free part, which the benches of a corner run once between them."""
-    return bench.shared("calibration", deck("calibration", header), workdir, wait=wait, keep=("calibration_handshake",))
+    return bench.shared("calibration", deck("calibration", header), workdir, wait=wait,
+                        keep=("calibration_handshake",), run=run)
 
 
 def main():
@@ -145,7 +186,7 @@ def main():
 
     name = "sample" if sampled else "calibration"
     if sampled:
-        sample = bench.simulate(name, deck(name, hint=".options itl1=400\n" + operating_point(workdir)), workdir)
+        sample = bench.simulate(name, deck(name, start=".options itl1=400\n" + operating_point(workdir)), workdir)
     else:
         sample = shared(workdir)
     vdig = sample["vdig"]

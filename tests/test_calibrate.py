@@ -156,3 +156,13 @@ def test_nodeset_fails_on_a_garbled_line_or_an_empty_file(tmp_path):
         calibrate.nodeset(path)
     with pytest.raises(OSError):
         calibrate.nodeset(tmp_path / "missing.ic")
+
+
+def test_ready_at_start_is_read_from_the_figures_of_a_log(tmp_path):
+    log = tmp_path / "sample.log"
+    log.write_text("figure ready_start = 0.001\nfigure t_done = \nfigure vdig = 1.98\n")
+    assert calibrate.ready_low_at_start(log)
+    log.write_text("figure ready_start = 1.98\nfigure vdig = 1.98\n")
+    assert not calibrate.ready_low_at_start(log)
+    log.write_text("figure ready_start = \nfigure vdig = 1.98\n")
+    assert not calibrate.ready_low_at_start(log)
