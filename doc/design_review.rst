@@ -270,13 +270,13 @@ Findings on the first landed circuit
    * - A plain Newton start overflowed a DAC resistor model
      - slow_cold sample 1, calibrate bench. The operating point reached gmin stepping through an overflow error, and the bench failed the run.
      - moderate
-     - Starting the operating point with gmin stepping (noopiter) was tried and withdrawn, because at fast_hot and in other runs of CI gmin and source stepping then failed and the transient started from a wrong point. Not fixed.
-     - Open, ``offset_residual``
+     - Starting the operating point with gmin stepping (noopiter) was tried and withdrawn, because at fast_hot and in other runs of CI gmin and source stepping then failed and the transient started from a wrong point. Each sample's search now starts from the mismatch-free operating point of its corner. In an operating point scan of the 48 samples of the three corners, made before the DAC helpers, it converged for every sample without gmin stepping and gave the point of the general hint within 10 uV wherever that had converged, and slow_cold samples 9 and 14, which the general hint left in the state of 5 nA, started in the running state.
+     - ``offset_residual``, ``tests/test_calibrate.py``
    * - The trim step still settles when READY rises
-     - slow_cold sample 10, startup bench by hand. A calibration on READY ended 0.39% above the calibration of the settled part.
+     - slow_cold sample 10, startup bench by hand. A calibration on READY ended 0.39% above the calibration of the settled part. The DAC reference was 23% low at READY in the ready bench at slow_cold.
      - serious
-     - Not fixed yet.
-     - Open, see the note on the trim step at READY
+     - An NG slew helper and a full-swing VU helper that waits for NG bring the reference within 0.04% at READY at slow_cold. At fast_hot it still follows the core's start-up overshoot, 2.6% at READY.
+     - ``ready_dac``, open at fast_hot
    * - The operating point search ended off the running state at slow transistors, 4.2 V and 0 C
      - slow_cold_4v2, loop, decision and calibrate benches of the crossings. Gmin and source stepping failed, and the 10 us fallback transient ended with VREF at 0.5 V and READY low, or with OUT at VBAT in the decision bench. A transient leaves that point within 50 us.
      - moderate
