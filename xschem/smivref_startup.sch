@@ -9,6 +9,8 @@ C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -540 0 0 {name=p3 lab=VG}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=SNS}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=READY}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=A}
+C {iopin.sym} -400 -420 0 0 {name=p7 lab=B}
 T {start-up pulls VG down while SNS is low, READY 1.5 to 3.7 ms after VBAT reaches 2.4 V} 0 -700 0 0 0.2 0.2 {}
 T {long devices limit the crossbar current while SNS passes the threshold} -400 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -40,7 +42,7 @@ C {lab_pin.sym} -780 690 0 0 {name=l19 lab=SNS}
 C {lab_pin.sym} -780 750 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} -820 720 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} -780 720 0 0 {name=l22 lab=VSS}
-T {off-state leak, lets SNS fall if the core current stops} -750 700 0 0 0.2 0.2 {}
+T {off-state leak, lets SNS fall when the core carries no current at all} -750 700 0 0 0.2 0.2 {}
 T {bias of a few hundred nA from long PMOS in series, on only while SNS is low} 800 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l23 lab=B1}
@@ -213,3 +215,103 @@ C {lab_pin.sym} 3620 210 0 0 {name=l149 lab=READY}
 C {lab_pin.sym} 3620 270 0 0 {name=l150 lab=VSS}
 C {lab_pin.sym} 3580 240 0 0 {name=l151 lab=NDLY}
 C {lab_pin.sym} 3620 240 0 0 {name=l152 lab=VSS}
+T {dead-core detector: with almost no current in R1, A sits Vt ln 8 above B (49 mV at 0 C), while the running loop holds them within a few mV} -2000 -4200 0 0 0.2 0.2 {}
+T {tail copy of 1/10 of a mirror unit (same stack of 14 x 20 um, W 0.45), about 1.25 nA, and 13 pA in the dead state at slow_cold} -2000 -4160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -3900 0 0 {name=M26 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -3870 0 0 {name=l301 lab=T1}
+C {lab_pin.sym} -1580 -3930 0 0 {name=l302 lab=VBAT}
+C {lab_pin.sym} -1620 -3900 0 0 {name=l303 lab=VG}
+C {lab_pin.sym} -1580 -3900 0 0 {name=l304 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -3660 0 0 {name=M40 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -3630 0 0 {name=l305 lab=T2}
+C {lab_pin.sym} -1580 -3690 0 0 {name=l306 lab=T1}
+C {lab_pin.sym} -1620 -3660 0 0 {name=l307 lab=VG}
+C {lab_pin.sym} -1580 -3660 0 0 {name=l308 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -3420 0 0 {name=M41 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -3390 0 0 {name=l309 lab=T3}
+C {lab_pin.sym} -1580 -3450 0 0 {name=l310 lab=T2}
+C {lab_pin.sym} -1620 -3420 0 0 {name=l311 lab=VG}
+C {lab_pin.sym} -1580 -3420 0 0 {name=l312 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -3180 0 0 {name=M42 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -3150 0 0 {name=l313 lab=T4}
+C {lab_pin.sym} -1580 -3210 0 0 {name=l314 lab=T3}
+C {lab_pin.sym} -1620 -3180 0 0 {name=l315 lab=VG}
+C {lab_pin.sym} -1580 -3180 0 0 {name=l316 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -2940 0 0 {name=M43 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -2910 0 0 {name=l317 lab=T5}
+C {lab_pin.sym} -1580 -2970 0 0 {name=l318 lab=T4}
+C {lab_pin.sym} -1620 -2940 0 0 {name=l319 lab=VG}
+C {lab_pin.sym} -1580 -2940 0 0 {name=l320 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -2700 0 0 {name=M44 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -2670 0 0 {name=l321 lab=T6}
+C {lab_pin.sym} -1580 -2730 0 0 {name=l322 lab=T5}
+C {lab_pin.sym} -1620 -2700 0 0 {name=l323 lab=VG}
+C {lab_pin.sym} -1580 -2700 0 0 {name=l324 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -2460 0 0 {name=M45 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -2430 0 0 {name=l325 lab=T7}
+C {lab_pin.sym} -1580 -2490 0 0 {name=l326 lab=T6}
+C {lab_pin.sym} -1620 -2460 0 0 {name=l327 lab=VG}
+C {lab_pin.sym} -1580 -2460 0 0 {name=l328 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -2220 0 0 {name=M46 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -2190 0 0 {name=l329 lab=T8}
+C {lab_pin.sym} -1580 -2250 0 0 {name=l330 lab=T7}
+C {lab_pin.sym} -1620 -2220 0 0 {name=l331 lab=VG}
+C {lab_pin.sym} -1580 -2220 0 0 {name=l332 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -1980 0 0 {name=M47 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -1950 0 0 {name=l333 lab=T9}
+C {lab_pin.sym} -1580 -2010 0 0 {name=l334 lab=T8}
+C {lab_pin.sym} -1620 -1980 0 0 {name=l335 lab=VG}
+C {lab_pin.sym} -1580 -1980 0 0 {name=l336 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -1740 0 0 {name=M48 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -1710 0 0 {name=l337 lab=T10}
+C {lab_pin.sym} -1580 -1770 0 0 {name=l338 lab=T9}
+C {lab_pin.sym} -1620 -1740 0 0 {name=l339 lab=VG}
+C {lab_pin.sym} -1580 -1740 0 0 {name=l340 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -1500 0 0 {name=M49 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -1470 0 0 {name=l341 lab=T11}
+C {lab_pin.sym} -1580 -1530 0 0 {name=l342 lab=T10}
+C {lab_pin.sym} -1620 -1500 0 0 {name=l343 lab=VG}
+C {lab_pin.sym} -1580 -1500 0 0 {name=l344 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -1260 0 0 {name=M50 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -1230 0 0 {name=l345 lab=T12}
+C {lab_pin.sym} -1580 -1290 0 0 {name=l346 lab=T11}
+C {lab_pin.sym} -1620 -1260 0 0 {name=l347 lab=VG}
+C {lab_pin.sym} -1580 -1260 0 0 {name=l348 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -1020 0 0 {name=M51 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -990 0 0 {name=l349 lab=T13}
+C {lab_pin.sym} -1580 -1050 0 0 {name=l350 lab=T12}
+C {lab_pin.sym} -1620 -1020 0 0 {name=l351 lab=VG}
+C {lab_pin.sym} -1580 -1020 0 0 {name=l352 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1600 -780 0 0 {name=M52 L=20 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1580 -750 0 0 {name=l353 lab=PAIR}
+C {lab_pin.sym} -1580 -810 0 0 {name=l354 lab=T13}
+C {lab_pin.sym} -1620 -780 0 0 {name=l355 lab=VG}
+C {lab_pin.sym} -1580 -780 0 0 {name=l356 lab=VBAT}
+T {W 8 L 8 in deep weak inversion, 3 mV sigma of the trip point at slow_cold; bodies on PAIR, which on VBAT coupled the ramp into LOW} -2000 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -2000 -300 0 0 {name=M27 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1980 -270 0 0 {name=l357 lab=DIODE}
+C {lab_pin.sym} -1980 -330 0 0 {name=l358 lab=PAIR}
+C {lab_pin.sym} -2020 -300 0 0 {name=l359 lab=A}
+C {lab_pin.sym} -1980 -300 0 0 {name=l360 lab=PAIR}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -1200 -300 0 0 {name=M28 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1180 -270 0 0 {name=l361 lab=LOW}
+C {lab_pin.sym} -1180 -330 0 0 {name=l362 lab=PAIR}
+C {lab_pin.sym} -1220 -300 0 0 {name=l363 lab=B}
+C {lab_pin.sym} -1180 -300 0 0 {name=l364 lab=PAIR}
+T {4 to 7 mirror: LOW rises once the B side carries 1.75 times the A side, at A about 26 mV above B at 0 C, half of Vt ln 8; W 1 L 4 so that DIODE follows a starting core} -2000 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -2000 100 0 0 {name=M29 L=4 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1980 70 0 0 {name=l365 lab=DIODE}
+C {lab_pin.sym} -1980 130 0 0 {name=l366 lab=VSS}
+C {lab_pin.sym} -2020 100 0 0 {name=l367 lab=DIODE}
+C {lab_pin.sym} -1980 100 0 0 {name=l368 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1200 100 0 0 {name=M30 L=4 W=1 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1180 70 0 0 {name=l369 lab=LOW}
+C {lab_pin.sym} -1180 130 0 0 {name=l370 lab=VSS}
+C {lab_pin.sym} -1220 100 0 0 {name=l371 lab=DIODE}
+C {lab_pin.sym} -1180 100 0 0 {name=l372 lab=VSS}
+T {pulls SNS low while LOW is high; L 4 keeps its leak below 1% of the sense copy in the running state} -1150 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1200 500 0 0 {name=M31 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -1180 470 0 0 {name=l373 lab=SNS}
+C {lab_pin.sym} -1180 530 0 0 {name=l374 lab=VSS}
+C {lab_pin.sym} -1220 500 0 0 {name=l375 lab=LOW}
+C {lab_pin.sym} -1180 500 0 0 {name=l376 lab=VSS}
