@@ -11,7 +11,7 @@ xmirror vbat vg vref top2 tail rpl sns smivref_mirror
 xota vbat 0 vg tail inp a amp 0 0 0 0 0 0 0 smivref_ota
 xhold vbat 0 vg out a b inp cref vgr rpl 0 0 0 nr smivref_hold
 xcomp vbat 0 0 0 out cref nr dec rdy smivref_comp
-xstartup vbat 0 vg sns ready a b smivref_startup
+xstartup vbat 0 vg sns ready a b vref e8 smivref_startup
 
 * probe: vprobe carries the loop, iprobe injects current into the load side
 vprobe out amp dc 0 ac 0

@@ -6,4 +6,4 @@
 + v(PREFIX.a)=0.62 v(PREFIX.b)=0.62 v(PREFIX.e8)=0.57 v(PREFIX.top2)=1.22 v(PREFIX.tail)=1.35
 + v(PREFIX.xota.cs)=1.33 v(PREFIX.xota.dp)=1.0 v(PREFIX.xota.dn)=1.0 v(vref)=1.22
 + v(PREFIX.sns)={vdd} v(PREFIX.xstartup.low)=0 v(PREFIX.xstartup.dead)=0 v(PREFIX.xstartup.live)={vdd}
-+ v(PREFIX.xstartup.gi)=0
++ v(PREFIX.xstartup.gi)=0 v(PREFIX.xstartup.supply)={vdd} v(PREFIX.xstartup.under)=0

@@ -57,7 +57,7 @@ Pins
    * - READY
      - output
      - VDIG
-     - the core runs and its loop has settled
+     - the core runs, its loop has settled and VBAT is above the supply condition
    * - DONE
      - output
      - VDIG
@@ -73,7 +73,10 @@ Operation
 After VBAT rises, the start-up cell pulls the mirror gate down until a copy
 of the core current is sensed. READY rises once a delay capacitor has charged
 from a copy of the core current, which covers the settling of the trim DAC's
-reference. In the startup bench READY rose 9.6, 14.8 and 6.1 ms after a
+reference. READY also needs VBAT above VREF plus the VSG of a weak PMOS
+stack, a trip of about 2.3 V at every corner, below which the calibration is
+not reliable. If VBAT falls below the trip, READY falls, and it rises again
+once VBAT is back above it. In the startup bench READY rose 9.6, 14.8 and 6.1 ms after a
 100 us ramp at typical, slow_cold and fast_hot. A rising
 edge on START, before or after READY, starts calibration on the first CLK
 edge at which READY is seen. On the next edge the mirror gate is held on a

@@ -247,11 +247,16 @@ Findings on the first landed circuit
      - serious
      - The latch's internal nodes are reset to VBAT with its outputs.
      - ``decision_wrong``
-   * - The operating point could end in a state of 5 nA
-     - slow_cold, calibrate bench. VREF at 0.56 V, the OTA pair without gate drive and SNS still high, so the start-up cell did not act.
+   * - The core could stay in a dead state of 5 nA
+     - slow_cold samples 9 and 14, calibrate bench. VREF at 0.56 V, the OTA pair without gate drive and SNS still high, because the sense copy of a dead core only just exceeds the leakage that pulls SNS down, so the start-up cell did not act and the residual offset was 52 to 55 mV.
      - serious
-     - The benches' operating point hint places the emitters at 0.62 V. The start-up cell's sensing still rests on leakage and is not fixed.
-     - Open, see the note on the state of 5 nA
+     - The start-up cell reads the core at the emitters: a PMOS pair on A and B pulls SNS low while A sits more than about half of Vt ln 8 above B, which holds from a dead core to the running one. The operating point hint names the start-up cell's nodes.
+     - ``startup_dead_core``, which lets the core go from the dead state at every corner, and ``offset_residual`` at slow_cold
+   * - READY rose below the supply range
+     - Typical, slow-ramp case of the powerup bench. With the core started at 1.5 V, READY rose with VBAT at 1.92 V and the part calibrated to 1.168 V. The calibrate bench at fixed supplies ends at a wrong code at 2.1 V at every corner and at 2.15 V at fast_hot.
+     - serious
+     - READY also needs VBAT above VREF plus the VSG of a weak PMOS stack, whose sink has its gate on E8 so that the trip stays near 2.3 V at every corner. READY falls while VBAT is below the trip and rises again once VBAT is back.
+     - ``supply_trip_rise``, ``supply_trip_fall`` and their mismatch rows (supply bench), and the powerup rows
    * - Calibrate runs failed on the co-simulation's time reversal message
      - typical sample 11 and eight samples at slow_cold and fast_hot. The runs had ended with every figure, and the logic was 1.3 to 20 ps ahead of ngspice.
      - moderate

@@ -15,7 +15,7 @@ xota VBAT VSS VG TAIL INP A OUT DAC0 DAC1 DAC2 DAC3 DAC4 DAC5 HOLD smivref_ota
 xhold VBAT VSS VG OUT A B INP CREF VGR RPL HOLD SHORT EQ NR smivref_hold
 xcomp VBAT VSS EQ STROBE OUT CREF NR DEC RDY smivref_comp
 
-xstartup VBAT VSS VG SNS READY A B smivref_startup
+xstartup VBAT VSS VG SNS READY A B VREF E8 smivref_startup
 
 * up shifters
 xls_hold VBAT VDIG VSS HOLD_D HOLD smivref_lsup

@@ -11,6 +11,8 @@ C {iopin.sym} -400 -510 0 0 {name=p4 lab=SNS}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=READY}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=A}
 C {iopin.sym} -400 -420 0 0 {name=p7 lab=B}
+C {iopin.sym} -400 -390 0 0 {name=p8 lab=VREF}
+C {iopin.sym} -400 -360 0 0 {name=p9 lab=E8}
 T {start-up pulls VG down while SNS is low, READY 1.5 to 3.7 ms after VBAT reaches 2.4 V} 0 -700 0 0 0.2 0.2 {}
 T {long devices limit the crossbar current while SNS passes the threshold} -400 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -400 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -192,7 +194,7 @@ C {lab_pin.sym} 3180 0 0 0 {name=l135 lab=DLY}
 C {lab_pin.sym} 3220 0 0 0 {name=l136 lab=VBAT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 240 0 0 {name=M18 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3220 210 0 0 {name=l137 lab=NDLY}
-C {lab_pin.sym} 3220 270 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 3220 270 0 0 {name=l138 lab=NX}
 C {lab_pin.sym} 3180 240 0 0 {name=l139 lab=DLY}
 C {lab_pin.sym} 3220 240 0 0 {name=l140 lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=M24 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -315,3 +317,84 @@ C {lab_pin.sym} -1180 470 0 0 {name=l373 lab=SNS}
 C {lab_pin.sym} -1180 530 0 0 {name=l374 lab=VSS}
 C {lab_pin.sym} -1220 500 0 0 {name=l375 lab=LOW}
 C {lab_pin.sym} -1180 500 0 0 {name=l376 lab=VSS}
+T {supply condition: READY waits while VBAT is below VREF plus the VSG of a weak PMOS stack whose sink follows VBE, about 2.3 V at every corner} 4400 -4200 0 0 0.2 0.2 {}
+T {stack of 7 x W 0.42 L 20 on VREF, a fifth of the mirror unit's W/L, so its VSG at the trip is about 1.08 V, 0.14 V below the mirror's at typical} 4400 -4160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -3900 0 0 {name=M78 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -3870 0 0 {name=l377 lab=U1}
+C {lab_pin.sym} 4820 -3930 0 0 {name=l378 lab=VBAT}
+C {lab_pin.sym} 4780 -3900 0 0 {name=l379 lab=VREF}
+C {lab_pin.sym} 4820 -3900 0 0 {name=l380 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -3660 0 0 {name=M79 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -3630 0 0 {name=l381 lab=U2}
+C {lab_pin.sym} 4820 -3690 0 0 {name=l382 lab=U1}
+C {lab_pin.sym} 4780 -3660 0 0 {name=l383 lab=VREF}
+C {lab_pin.sym} 4820 -3660 0 0 {name=l384 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -3420 0 0 {name=M80 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -3390 0 0 {name=l385 lab=U3}
+C {lab_pin.sym} 4820 -3450 0 0 {name=l386 lab=U2}
+C {lab_pin.sym} 4780 -3420 0 0 {name=l387 lab=VREF}
+C {lab_pin.sym} 4820 -3420 0 0 {name=l388 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -3180 0 0 {name=M81 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -3150 0 0 {name=l389 lab=U4}
+C {lab_pin.sym} 4820 -3210 0 0 {name=l390 lab=U3}
+C {lab_pin.sym} 4780 -3180 0 0 {name=l391 lab=VREF}
+C {lab_pin.sym} 4820 -3180 0 0 {name=l392 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -2940 0 0 {name=M82 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -2910 0 0 {name=l393 lab=U5}
+C {lab_pin.sym} 4820 -2970 0 0 {name=l394 lab=U4}
+C {lab_pin.sym} 4780 -2940 0 0 {name=l395 lab=VREF}
+C {lab_pin.sym} 4820 -2940 0 0 {name=l396 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -2700 0 0 {name=M83 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -2670 0 0 {name=l397 lab=U6}
+C {lab_pin.sym} 4820 -2730 0 0 {name=l398 lab=U5}
+C {lab_pin.sym} 4780 -2700 0 0 {name=l399 lab=VREF}
+C {lab_pin.sym} 4820 -2700 0 0 {name=l400 lab=VBAT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 -2460 0 0 {name=M84 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -2430 0 0 {name=l401 lab=SUPPLY}
+C {lab_pin.sym} 4820 -2490 0 0 {name=l402 lab=U6}
+C {lab_pin.sym} 4780 -2460 0 0 {name=l403 lab=VREF}
+C {lab_pin.sym} 4820 -2460 0 0 {name=l404 lab=VBAT}
+T {sink with its gate on E8, in weak inversion: its current rises from ss and 0 C to ff and 70 C as far as the VSG of the stack falls, so the trip stays within about 20 mV over the corners; W 0.42 L 1, the size that flattened the trip among those swept, wider or longer ones did not; E8 and not A, because a gate on the OTA input A moved the calibration of slow_cold sample 12 by 3 mV; W 0.42 L 6 more while UNDER is high, about a sixth, for hysteresis} 4400 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 -200 0 0 {name=M53 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 -230 0 0 {name=l433 lab=SUPPLY}
+C {lab_pin.sym} 4820 -170 0 0 {name=l434 lab=VSS}
+C {lab_pin.sym} 4780 -200 0 0 {name=l435 lab=E8}
+C {lab_pin.sym} 4820 -200 0 0 {name=l436 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 -200 0 0 {name=M54 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5220 -230 0 0 {name=l437 lab=HYST}
+C {lab_pin.sym} 5220 -170 0 0 {name=l438 lab=HYST2}
+C {lab_pin.sym} 5180 -200 0 0 {name=l439 lab=E8}
+C {lab_pin.sym} 5220 -200 0 0 {name=l440 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 -440 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5220 -470 0 0 {name=l441 lab=SUPPLY}
+C {lab_pin.sym} 5220 -410 0 0 {name=l442 lab=HYST}
+C {lab_pin.sym} 5180 -440 0 0 {name=l443 lab=UNDER}
+C {lab_pin.sym} 5220 -440 0 0 {name=l444 lab=VSS}
+T {long inverter for the hysteresis switch, limits the crossbar current while SUPPLY passes its threshold} 4400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4800 200 0 0 {name=M56 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 230 0 0 {name=l445 lab=UNDER}
+C {lab_pin.sym} 4820 170 0 0 {name=l446 lab=VBAT}
+C {lab_pin.sym} 4780 200 0 0 {name=l447 lab=SUPPLY}
+C {lab_pin.sym} 4820 200 0 0 {name=l448 lab=VBAT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 440 0 0 {name=M57 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 410 0 0 {name=l449 lab=UNDER}
+C {lab_pin.sym} 4820 470 0 0 {name=l450 lab=VSS}
+C {lab_pin.sym} 4780 440 0 0 {name=l451 lab=SUPPLY}
+C {lab_pin.sym} 4820 440 0 0 {name=l452 lab=VSS}
+T {SUPPLY gates the first READY inverter as a NAND with DLY, so READY falls while VBAT is below the trip and comes back as soon as VBAT does; restarting the delay instead held READY at slow_cold until the VREF overshoot of the start-up had decayed, 5.5 ms after the ramp} 4400 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 900 0 0 {name=M58 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 870 0 0 {name=l453 lab=NX}
+C {lab_pin.sym} 4820 930 0 0 {name=l454 lab=VSS}
+C {lab_pin.sym} 4780 900 0 0 {name=l455 lab=SUPPLY}
+C {lab_pin.sym} 4820 900 0 0 {name=l456 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 900 0 0 {name=M59 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5220 930 0 0 {name=l457 lab=NDLY}
+C {lab_pin.sym} 5220 870 0 0 {name=l458 lab=VBAT}
+C {lab_pin.sym} 5180 900 0 0 {name=l459 lab=SUPPLY}
+C {lab_pin.sym} 5220 900 0 0 {name=l460 lab=VBAT}
+
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 40 0 0 {name=M60 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5220 10 0 0 {name=l464 lab=HYST2}
+C {lab_pin.sym} 5220 70 0 0 {name=l465 lab=VSS}
+C {lab_pin.sym} 5180 40 0 0 {name=l466 lab=E8}
+C {lab_pin.sym} 5220 40 0 0 {name=l467 lab=VSS}

@@ -115,13 +115,14 @@ In the calibrate bench at slow_cold 13 of 14 samples now end with at most 366 uV
 Sample 8 stops before its first step on too many analog and event-driven alternations, as it did before, and gives no value.
 The ready, recovery, loop and dead_core benches at typical gave READY 2.41 ms with VREF 0.09% from its settled value, 1.73 ms of recovery and 88.5 degrees of phase margin, close to their values before.
 
-Open
-----
+Slow ramp
+---------
 
-In the powerup bench at typical the 20 ms ramp now calibrates wrongly, to VREF 1.168 V against 1.230 V, so its three rows fail.
+In the powerup bench at typical the 20 ms ramp then calibrated wrongly, to VREF 1.168 V against 1.230 V, so its three rows failed.
 On that ramp the former cell sat in the same low-current state from VBAT 1.5 V until about 2.0 V, and READY rose at 13.9 ms with VBAT at 2.10 V.
-The detector now starts the core at 10.1 ms, and READY rises at 12.8 ms with VBAT at 1.92 V and VREF settled.
-The calibrate deck at a fixed supply of 2.1 V, below the 2.4 V of the specification, ends at code 52 with VREF 1.179 V, while at 1.92 V it ends at code 32, so the calibration is not reliable below 2.4 V, and READY does not wait for the supply to reach it.
+The detector starts the core at 10.1 ms, and READY rose at 12.8 ms with VBAT at 1.92 V and VREF settled, below the range in which the calibration is right.
+READY now also waits for a supply condition, which READY below the supply range describes.
 
-The mismatch-free calibrate deck at fast_hot now stops at 0.112 ms on the time reversal described in Time reversal in the co-simulated logic, and the startup bench at fast_hot stops with it in its reference run.
-The former cell with the new operating point hint stops at 0.142 ms, the new cell with the former hint at 0.112 ms, and only the former cell with the former hint runs through, so the reversal follows small changes of the solution rather than the start-up cell.
+The mismatch-free calibrate deck at fast_hot, which had stopped at 0.112 ms on the time reversal, now runs through with the logic 13.5 ps ahead of ngspice, which the benches accept as described in Time reversal in the co-simulated logic.
+
+RESULTS_PLACEHOLDER
