@@ -88,4 +88,65 @@ Three first cuts failed.
 
 A sink of W 0.84 and L 2 at the same W/L spread the rising trip again, to 2.24 V at fast_hot and 2.32 V at slow_cold, so the short device stays.
 
-RESULTS_PLACEHOLDER
+Trip
+----
+
+The supply bench holds the analog top at 2.6 V, ramps VBAT down to 2.0 V and back at 0.06 V/ms, and reads VBAT where READY crosses half of VBAT.
+Both trips include the lag of SUPPLY at this rate as well as the hysteresis.
+The rows ``supply_trip_rise`` and ``supply_trip_fall`` hold both between 2.2 and 2.37 V, so that a part calibrates only where the calibration is right and READY still rises at 2.4 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - READY falls at
+     - READY rises at
+   * - typical
+     - 2.293 V
+     - 2.316 V
+   * - slow_cold
+     - 2.302 V
+     - 2.332 V
+   * - fast_hot
+     - 2.297 V
+     - 2.317 V
+
+At the crossings of the specification's ranges READY fell at 2.297, 2.300 and 2.300 V and rose at 2.317, 2.329 and 2.319 V at fast_hot_2v4, slow_fast_passives and fast_slow_passives.
+At slow_cold_4v2 the trips were 2.307 and 2.335 V, but READY was low at 1 ms and the bench failed its check, because the operating point at ss, 0 C and 4.2 V fails gmin stepping, as the calibrate bench's did at that supply before the supply condition.
+The mismatch rows have not been run yet.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the supply condition
+     - After
+   * - READY after 2.4 V, startup bench, typical / slow_cold / fast_hot
+     - 2.40 / 3.56 / 1.59 ms
+     - 2.42 / 3.63 / 1.63 ms
+   * - READY after 2.4 V, ready bench, and its change between step limits
+     - 2.41 ms at typical
+     - 2.44 / 3.62 / 1.62 ms, at most 25 us
+   * - VREF at READY against its settled value, ready bench
+     - 0.09% at typical
+     - 0.12 / 0.06 / 0.39%
+   * - Recovery, larger of the pull and the dip, and the dip alone
+     - 1.73 ms at typical
+     - 1.84 / 1.96 / 3.27 ms, the dip 0.08 / 0 / 0.10 ms
+   * - Loop phase margin
+     - 88.5 / 88.0 / 88.9 deg
+     - 88.8 / 88.3 / 89.2 deg
+   * - Powerup bench at typical, slow ramp: VREF after its calibration
+     - 1.168 V
+     - 1.23005 V, equal to the calibrate bench at 3.0 V
+   * - Powerup bench at typical, START on READY against the slow ramp
+     - 5.3%
+     - 0.000%
+   * - VBAT current at typical, calibrate bench
+     - 191.6 nA
+     - 193.3 nA
+
+On the 2.0 V dip of the recovery bench, 100 us long with 1 us edges, VBAT lies about 0.3 V below the trip, so READY falls for the dip and rises again as VBAT returns, while VREF stays within 1% or comes back within 0.1 ms.

@@ -125,4 +125,84 @@ READY now also waits for a supply condition, which READY below the supply range 
 
 The mismatch-free calibrate deck at fast_hot, which had stopped at 0.112 ms on the time reversal, now runs through with the logic 13.5 ps ahead of ngspice, which the benches accept as described in Time reversal in the co-simulated logic.
 
-RESULTS_PLACEHOLDER
+With the supply condition of READY
+----------------------------------
+
+The calibrate bench at slow_cold over 16 samples, with the detector and the supply condition, gave these figures.
+The mismatch-free part ended at code 32 with 13 uV and 148.6 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Residual offset
+     - VREF
+     - Code
+   * - 1
+     - 59 uV
+     - 1.22469 V
+     - 32
+   * - 2
+     - 92 uV
+     - 1.23267 V
+     - 38
+   * - 3
+     - 4 uV
+     - 1.23090 V
+     - 33
+   * - 4
+     - 55 uV
+     - 1.23257 V
+     - 33
+   * - 5
+     - 93 uV
+     - 1.23171 V
+     - 38
+   * - 6
+     - 119 uV
+     - 1.23005 V
+     - 36
+   * - 7
+     - 30 uV
+     - 1.23052 V
+     - 33
+   * - 8
+     - 87 uV
+     - 1.23480 V
+     - 27
+   * - 9
+     - 29 uV
+     - 1.23314 V
+     - 27
+   * - 10
+     - 45 uV
+     - 1.22837 V
+     - 25
+   * - 11
+     - 16 uV
+     - 1.22741 V
+     - 35
+   * - 12
+     - 66 uV
+     - 1.23507 V
+     - 30
+   * - 13
+     - 629 uV
+     - 1.22740 V
+     - 40
+   * - 14
+     - 35 uV
+     - 1.23326 V
+     - 23
+   * - 15
+     - 67 uV
+     - 1.23152 V
+     - 38
+   * - 16
+     - 36 uV
+     - 1.23058 V
+     - 38
+
+Samples 9 and 14 now leave the dead state.
+Sample 13 ends three codes high, while the same sample with the supply sink's gate on A had ended at code 37 with 3 uV; its decisions have not been read yet.
+Sample 1 gave a value in this run, without the overflow error of its operating point search.

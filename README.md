@@ -36,24 +36,25 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2298 V | 1.2318 V | 1.2273 V | calibrate | met |
-| Residual OTA offset, mismatch-free part | at most 0.5 mV | 7 uV | 13 uV | 67 uV | calibrate | met |
-| Residual OTA offset, 16 samples | at most 0.5 mV | up to 323 uV (15 runs) | up to 53 mV (14 runs) | up to 245 uV (10 runs) | calibrate | not met |
+| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2301 V | 1.2318 V | 1.2273 V | calibrate | met |
+| Residual OTA offset, mismatch-free part | at most 0.5 mV | 24 uV | 13 uV | 67 uV | calibrate | met |
+| Residual OTA offset, 16 samples | at most 0.5 mV | up to 323 uV (15 runs) | up to 629 uV (16 runs) | up to 245 uV (10 runs) | calibrate | not met |
 | VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.79% to +0.42% (15 runs) | | | calibrate | not measured whole |
-| Supply current, clock stopped | at most 300 nA | 189 nA | 146 nA | 251 nA | calibrate | met |
+| Supply current, clock stopped | at most 300 nA | 193 nA | 149 nA | 251 nA (earlier run) | calibrate | met |
 | Clocks from START to DONE | at most 10 | 7.7 | 7.7 | 7.7 | calibrate | met |
-| READY after VBAT crosses 2.4 V | at most 5 ms | 2.40 ms | 3.56 ms | 1.59 ms | startup | met |
-| Start-up to within 1% of the calibrated VREF | at most 20 ms | 4.26 ms | 4.26 ms | 4.26 ms | startup | met |
+| READY after VBAT crosses 2.4 V | at most 5 ms | 2.42 ms | 3.63 ms | 1.63 ms | startup | met |
+| VBAT at which READY falls and rises again, slow ramp | 2.2 to 2.37 V | 2.29, 2.32 V | 2.30, 2.33 V | 2.30, 2.32 V | supply | met |
+| Start-up to within 1% of the calibrated VREF | at most 20 ms | 4.42 ms | 4.25 ms | 4.43 ms | startup | met |
 | Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.045% | 0.052% | 0.039% | line | met |
 | Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met |
-| Loop phase margin, VREF on 2 pF | at least 60 deg | 88.5 deg | 88.0 deg | 88.9 deg | loop | met |
+| Loop phase margin, VREF on 2 pF | at least 60 deg | 88.8 deg | 88.3 deg | 89.2 deg | loop | met |
 | Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met |
 | Comparator handshake margin | at least 20 ns | 111 ns | 164 ns | 77 ns | decision | met |
 | Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met |
 | Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met |
 | Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met |
 
-The slow_cold samples 9 and 14 end in a state of 5 nA in which the start-up cell's sense line stays high, so the residual offset row stays open in `signoff/pending`. A calibration started on READY still trims with a DAC step that is settling, which the pending list also names. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.txt`; it has not been run yet.
+The start-up cell now reads a dead core at the emitters, and READY also waits for VBAT to pass a trip of about 2.3 V, below which the calibration is not right. The READY, start-up, supply, loop, typical and slow_cold calibrate figures come from runs with both. The slow_cold samples 9 and 14, which had stayed in a state of 5 nA, now end at 29 and 35 uV, but sample 13 ends at 629 uV, so the residual offset row stays open in `signoff/pending`. A calibration started on READY still trims with a DAC step that is settling, which the pending list also names. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.txt`; it has not been run yet.
 
 ## Use
 
