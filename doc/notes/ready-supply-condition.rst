@@ -112,7 +112,7 @@ The rows ``supply_trip_rise`` and ``supply_trip_fall`` hold both between 2.2 and
      - 2.317 V
 
 At the crossings of the specification's ranges READY fell at 2.297, 2.300 and 2.300 V and rose at 2.317, 2.329 and 2.319 V at fast_hot_2v4, slow_fast_passives and fast_slow_passives.
-At slow_cold_4v2 the trips were 2.307 and 2.335 V, but READY was low at 1 ms and the bench failed its check, because the operating point at ss, 0 C and 4.2 V fails gmin stepping, as the calibrate bench's did at that supply before the supply condition.
+At slow_cold_4v2 the trips were 2.307 and 2.335 V, but READY was low at 1 ms and the bench failed its check, because the operating point search at ss, 0 C and 4.2 V fails gmin and source stepping, as the calibrate bench's did at that supply before the supply condition.
 The mismatch rows have not been run yet.
 
 Results
@@ -143,10 +143,10 @@ Results
      - 1.168 V
      - 1.23005 V, equal to the calibrate bench at 3.0 V
    * - Powerup bench at typical, START on READY against the slow ramp
-     - 5.3%
+     - failed
      - 0.000%
    * - VBAT current at typical, calibrate bench
      - 191.6 nA
      - 193.3 nA
 
-On the 2.0 V dip of the recovery bench, 100 us long with 1 us edges, VBAT lies about 0.3 V below the trip, so READY falls for the dip and rises again as VBAT returns, while VREF stays within 1% or comes back within 0.1 ms.
+On the 2.0 V dip of the recovery bench, 100 us long with 1 us edges, READY at slow_cold fell 37 us into the dip and rose again 22 us after VBAT had returned, while VREF stayed within 1% throughout.
