@@ -9,7 +9,8 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/smivr
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := slow_cold_4v2,fast_hot_2v4,slow_fast_passives,fast_slow_passives
-CROSSING_BENCHES := loop block_ota_offset ready dac decision levelshift calibrate
+CROSSING_BENCHES := loop block_ota_offset ready supply dac decision levelshift calibrate
+CROSSING_JOBS := 2
 
 .PHONY: all netlist logic layout layout-png sim test plots crossings clean
 
@@ -56,8 +57,8 @@ plots:
 # specification's ranges, outside CI
 crossings: all
 	@mkdir -p $(BUILD)
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
-		--out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(CROSSING_JOBS) --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 	{ echo "Written by 'make crossings' (signoff sim of benches/crossings.toml), schematic and extracted core as configured."; \
 	  echo; cat $(BUILD)/crossings.log; } > doc/crossings.txt
 
