@@ -57,10 +57,12 @@ plots:
 # specification's ranges, outside CI
 crossings: all
 	@mkdir -p $(BUILD)
-	set -o pipefail; signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-		-j $(CROSSING_JOBS) --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+	set -o pipefail; status=0; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(CROSSING_JOBS) --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log || status=$$?; \
 	{ echo "Written by 'make crossings' (signoff sim of benches/crossings.toml), schematic and extracted core as configured."; \
-	  echo; cat $(BUILD)/crossings.log; } > doc/crossings.txt
+	  echo; cat $(BUILD)/crossings.log; } > doc/crossings.txt; \
+	exit $$status
 
 layout-png: layout
 	python3 doc/layout_png.py
