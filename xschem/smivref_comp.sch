@@ -249,7 +249,7 @@ C {lab_pin.sym} 800 2830 0 0 {name=l154 lab=E1}
 C {lab_pin.sym} 760 2800 0 0 {name=l155 lab=ONB}
 C {lab_pin.sym} 800 2800 0 0 {name=l156 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 2800 0 0 {name=MA15 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1060 2770 0 0 {name=l157 lab=F1}
+C {lab_pin.sym} 1060 2770 0 0 {name=l157 lab=E1}
 C {lab_pin.sym} 1060 2830 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1020 2800 0 0 {name=l159 lab=CAPTB}
 C {lab_pin.sym} 1060 2800 0 0 {name=l160 lab=VSS}
@@ -299,7 +299,7 @@ C {lab_pin.sym} 800 3090 0 0 {name=l194 lab=E0}
 C {lab_pin.sym} 760 3060 0 0 {name=l195 lab=OPB}
 C {lab_pin.sym} 800 3060 0 0 {name=l196 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 3060 0 0 {name=MA05 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1060 3030 0 0 {name=l197 lab=F0}
+C {lab_pin.sym} 1060 3030 0 0 {name=l197 lab=E0}
 C {lab_pin.sym} 1060 3090 0 0 {name=l198 lab=VSS}
 C {lab_pin.sym} 1020 3060 0 0 {name=l199 lab=CAPTB}
 C {lab_pin.sym} 1060 3060 0 0 {name=l200 lab=VSS}
@@ -428,48 +428,3 @@ C {lab_pin.sym} 280 4870 0 0 {name=lr1a lab=VBAT}
 C {lab_pin.sym} 280 4930 0 0 {name=lr1b lab=Q}
 C {lab_pin.sym} 240 4900 0 0 {name=lr1c lab=STR}
 C {lab_pin.sym} 280 4900 0 0 {name=lr1d lab=VBAT}
-T {set qualifiers: a capture latch sets only while the other output is still above its inverter, so a common droop that takes both outputs past their inverters sets neither} 0 5230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5390 0 0 {name=MQ1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 5420 0 0 {name=l1001 lab=OPBB}
-C {lab_pin.sym} 20 5360 0 0 {name=l1002 lab=VBAT}
-C {lab_pin.sym} -20 5390 0 0 {name=l1003 lab=OPB}
-C {lab_pin.sym} 20 5390 0 0 {name=l1004 lab=VBAT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 5390 0 0 {name=MQ1N L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 5360 0 0 {name=l1005 lab=OPBB}
-C {lab_pin.sym} 280 5420 0 0 {name=l1006 lab=VSS}
-C {lab_pin.sym} 240 5390 0 0 {name=l1007 lab=OPB}
-C {lab_pin.sym} 280 5390 0 0 {name=l1008 lab=VSS}
-T {OP above its inverter, minimum} -20 5435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5390 0 0 {name=MA1Q L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 5360 0 0 {name=l1009 lab=E1}
-C {lab_pin.sym} 540 5420 0 0 {name=l1010 lab=F1}
-C {lab_pin.sym} 500 5390 0 0 {name=l1011 lab=OPBB}
-C {lab_pin.sym} 540 5390 0 0 {name=l1012 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 5390 0 0 {name=MA1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 800 5420 0 0 {name=l1013 lab=A1}
-C {lab_pin.sym} 800 5360 0 0 {name=l1014 lab=VBAT}
-C {lab_pin.sym} 760 5390 0 0 {name=l1015 lab=OPBB}
-C {lab_pin.sym} 800 5390 0 0 {name=l1016 lab=VBAT}
-T {D1 sets only while OP is high} 500 5435 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5650 0 0 {name=MQ0P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 5680 0 0 {name=l1017 lab=ONBB}
-C {lab_pin.sym} 20 5620 0 0 {name=l1018 lab=VBAT}
-C {lab_pin.sym} -20 5650 0 0 {name=l1019 lab=ONB}
-C {lab_pin.sym} 20 5650 0 0 {name=l1020 lab=VBAT}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 5650 0 0 {name=MQ0N L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 5620 0 0 {name=l1021 lab=ONBB}
-C {lab_pin.sym} 280 5680 0 0 {name=l1022 lab=VSS}
-C {lab_pin.sym} 240 5650 0 0 {name=l1023 lab=ONB}
-C {lab_pin.sym} 280 5650 0 0 {name=l1024 lab=VSS}
-T {ON above its inverter, minimum} -20 5695 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5650 0 0 {name=MA0Q L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 5620 0 0 {name=l1025 lab=E0}
-C {lab_pin.sym} 540 5680 0 0 {name=l1026 lab=F0}
-C {lab_pin.sym} 500 5650 0 0 {name=l1027 lab=ONBB}
-C {lab_pin.sym} 540 5650 0 0 {name=l1028 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 5650 0 0 {name=MA0P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 800 5680 0 0 {name=l1029 lab=A0}
-C {lab_pin.sym} 800 5620 0 0 {name=l1030 lab=VBAT}
-C {lab_pin.sym} 760 5650 0 0 {name=l1031 lab=ONBB}
-C {lab_pin.sym} 800 5650 0 0 {name=l1032 lab=VBAT}
-T {D0 sets only while ON is high} 500 5695 0 0 0.15 0.15 {}
