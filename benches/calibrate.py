@@ -131,14 +131,35 @@ def run(name, text, workdir):
     READY rises only after the last clock, so the run fails. Such a run is repeated from the cold hint,
     and a state that READY accepts stays as found."""
     general = hint("nodeset.spice")
+    log = Path(workdir) / f"{name}.log"
     try:
         return bench.simulate(name, text, workdir)
     except RuntimeError:
-        log = Path(workdir) / f"{name}.log"
         if general not in text or not ready_low_at_start(log):
             raise
         log.rename(log.with_name(f"{name}_first_hint.log"))
-    return bench.simulate(name, text.replace(general, hint("nodeset_cold.spice")), workdir)
+    try:
+        return bench.simulate(name, text.replace(general, hint("nodeset_cold.spice")), workdir)
+    except RuntimeError:
+        found = uncalibrated(log)
+        if found is None:
+            raise
+        return found
+
+
+def uncalibrated(log):
+    """The figures of a run in which READY stayed low and DONE never rose, marked as such, or None.
+
+    A part whose READY never rises, such as one whose VREF sits above its supply condition, is not
+    calibrated; its VREF and state still count, and the figures of the calibration are left out."""
+    found = {}
+    for name, value in bench.FIGURE.findall(Path(log).read_text()):
+        if value:
+            found[name] = float(value)
+    if "t_done" in found or not ready_low_at_start(log) or "vref_end" not in found:
+        return None
+    found["uncalibrated"] = 1.0
+    return found
 
 
 def operating_point(workdir):
@@ -164,10 +185,15 @@ def operating_point(workdir):
     return nodeset(Path(workdir) / OPERATING_POINT)
 
 
-def shared(workdir, header=None, wait=True):
-    """The calibration of the mismatch-free part, which the benches of a corner run once between them."""
-    return bench.shared("calibration", deck("calibration", header), workdir, wait=wait,
-                        keep=("calibration_handshake",), run=run)
+def shared(workdir, header=None, wait=True, partial=False):
+    """The calibration of the mismatch-free part, which the benches of a corner run once between them.
+
+    Only the calibrate bench itself takes the figures of a part that did not calibrate."""
+    found = bench.shared("calibration", deck("calibration", header), workdir, wait=wait,
+                         keep=("calibration_handshake",), run=run)
+    if found is not None and "uncalibrated" in found and not partial:
+        raise RuntimeError(f"the mismatch-free part did not calibrate, READY stayed low; see {workdir}")
+    return found
 
 
 def main():
@@ -188,19 +214,24 @@ def main():
     if sampled:
         sample = bench.simulate(name, deck(name, start=".options itl1=400\n" + operating_point(workdir)), workdir)
     else:
-        sample = shared(workdir)
+        sample = shared(workdir, partial=True)
     vdig = sample["vdig"]
     results = {
         "vref": sample["vref_end"],
         "offset_uv": abs(sample["vb"] - sample["va"]) * 1e6,
-        "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
         "ivbat_na": abs(sample["ibat"]) * 1e9,
         "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
-        "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
-        "handshake_ns": handshake_margin(workdir / f"{name}_handshake"),
-        "cosim_lead_ps": sample["cosim_lead"] * 1e12,
     }
+
+    # a part that did not calibrate prints no figure of the calibration, so those rows have no value
+    if "uncalibrated" not in sample:
+        results.update({
+            "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
+            "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
+            "handshake_ns": handshake_margin(workdir / f"{name}_handshake"),
+            "cosim_lead_ps": sample["cosim_lead"] * 1e12,
+        })
 
     if typical:
         if not sampled:

@@ -288,7 +288,7 @@ Findings on the first landed circuit
      - The loop bench then takes its operating points from a 10 ms transient, the decision bench repeats them from a fresh circuit with a plain Newton start, and the calibrate bench repeats its run from a hint of the slow part at 0 C. A state that READY accepts stays as found.
      - The crossings, see the note on the operating point at slow transistors, 4.2 V and 0 C
    * - A capture latch set on the common droop of the latch
-     - slow_cold sample 13, calibrate bench, before the DAC helpers. With both latch inputs above VBAT, OP drooped past its inverter while ON fell, D0 set first, and the bit-3 decision was low with OUT 88 mV above CREF (code 40, 629 uV).
+     - slow_cold sample 13, calibrate bench, before the DAC helpers, and fast_hot sample 16 of the merged circuit. With both latch inputs above VBAT, OP drooped past its inverter while ON fell, D0 set first, and the bit-3 decision was low with OUT 88 mV above CREF (code 40, 629 uV).
      - serious
-     - Each capture latch sets only while the other latch output is still above its inverter.
-     - ``decision_wrong``, ``offset_residual``
+     - A capture latch that sets only while the other latch output is still above its inverter fixed this case and fast_hot sample 16 (478 uV, both latches set), but ended slow_cold sample 3 at 1479 uV in the whole run, so it was withdrawn. Not fixed.
+     - Open, see the note on the capture on the common droop

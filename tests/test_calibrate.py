@@ -166,3 +166,17 @@ def test_ready_at_start_is_read_from_the_figures_of_a_log(tmp_path):
     assert not calibrate.ready_low_at_start(log)
     log.write_text("figure ready_start = \nfigure vdig = 1.98\n")
     assert not calibrate.ready_low_at_start(log)
+
+
+def test_a_run_whose_ready_stayed_low_keeps_its_vref_and_no_calibration(tmp_path):
+    log = tmp_path / "calibration.log"
+    log.write_text("figure ready_start = 1.6E-08\nfigure vref_end = 1.89661\nfigure t_done = \n"
+                   "figure load_ready = \nfigure vdig = 1.8\n")
+    found = calibrate.uncalibrated(log)
+    assert found == {"ready_start": 1.6e-08, "vref_end": 1.89661, "vdig": 1.8, "uncalibrated": 1.0}
+    log.write_text("figure ready_start = 1.8\nfigure vref_end = 1.23\nfigure t_done = \nfigure vdig = 1.8\n")
+    assert calibrate.uncalibrated(log) is None
+    log.write_text("figure ready_start = 0\nfigure vref_end = 1.23\nfigure t_done = 2.9E-04\nfigure vdig = 1.8\n")
+    assert calibrate.uncalibrated(log) is None
+    log.write_text("figure ready_start = 0\nfigure t_done = \nfigure vdig = 1.8\n")
+    assert calibrate.uncalibrated(log) is None

@@ -16,14 +16,12 @@ ON fell to 1.2 V and went on to 0 V, the right way, but OP, the side that recove
 A capture latch is set by the first output that passes its inverter, and nothing clears it before STROBE falls, so the droop decided.
 The bit-4 strobe before it had the same input levels with ON falling, and there D1 won, so the outcome followed small differences in the droop rather than the input.
 
-Fix
----
+Fix tried and withdrawn
+-----------------------
 
-Each capture latch now sets only while the other latch output is still above its inverter: the set path of D1 has a series NMOS on OPBB, the complement of OPB, and that of D0 one on ONBB, each with its dual PMOS on the latch's pull-up side.
-During a common droop that takes both outputs past their inverters neither latch sets, and the one whose opposite output comes back to VBAT sets as the latch resolves.
-
-Results
--------
-
-The same deck of sample 13, with the new comparator netlist in place of the old, returned DEC high at the bit-3 strobe and low, high, high at the first three strobes, as the input signs ask.
-The decision bench at typical, slow_cold and fast_hot, mismatch-free, gave 0 wrong decisions of 12 at both step limits, and handshake margins of 110.8, 163.8 and 77.2 ns, as before the change.
+Each capture latch was made to set only while the other latch output was still above its inverter: the set path of D1 got a series NMOS on OPBB, the complement of OPB, and that of D0 one on ONBB, each with its dual PMOS on the latch's pull-up side.
+The deck of sample 13, with that comparator in place of the old, returned DEC high at the bit-3 strobe, and so did fast_hot sample 16 of the merged circuit at its bit-2 strobe, where the old comparator had set both capture latches with OUT 73 mV below CREF and ended at 478 uV.
+The decision bench at typical, slow_cold and fast_hot, mismatch-free, gave 0 wrong decisions at both step limits, with the same handshake margins.
+In the whole signoff run with it, however, slow_cold sample 3 ended at 1479 uV, code 40, against 8 uV with the old comparator.
+Its bit-3 strobe came with OUT 339 mV above CREF and YP above YN as in the strobes that decided high, and D0 rose 48 ns into the strobe while ON was falling through 1.5 V and ONB and OPB both read low at the saved points.
+The cause was not found in the time left, so the change was withdrawn and the race stays open.
