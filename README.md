@@ -32,29 +32,30 @@ about L + 0.5, which is why it is trimmed.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches in `signoff/smivref.toml`, bench by bench, made before the latch reset was moved to EQ and the replica gate was tied to VG while HOLD is low. After those changes, calibrate runs at slow_cold gave at most 117 uV of residual offset for every sample but 9 and 14, the mismatch-free part 13 uV, and the decision bench 0 wrong decisions over 16 samples at slow_cold. The whole circuit is simulated in ngspice with the kit's models, with the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction) and every other cell from its schematic, with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and mismatch rows use 16 fixed samples.
+The figures below come from `signoff sim` runs of the benches in `signoff/smivref.toml`, bench by bench, on the circuit with the dead-core detector, READY's supply condition and the trim DAC's slew helpers, except where a row says an earlier run. The whole circuit is simulated in ngspice with the kit's models, with the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction) and every other cell from its schematic, with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and mismatch rows use 16 fixed samples.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2301 V | 1.2318 V | 1.2273 V | calibrate | met |
-| Residual OTA offset, mismatch-free part | at most 0.5 mV | 24 uV | 13 uV | 67 uV | calibrate | met |
-| Residual OTA offset, 16 samples | at most 0.5 mV | up to 323 uV (15 runs) | up to 629 uV (16 runs) | up to 245 uV (10 runs) | calibrate | not met |
-| VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.79% to +0.42% (15 runs) | | | calibrate | not measured whole |
-| Supply current, clock stopped | at most 300 nA | 193 nA | 149 nA | 251 nA (earlier run) | calibrate | met |
+| Residual OTA offset, mismatch-free part | at most 0.5 mV | 24 uV | 14 uV | 111 uV | calibrate | met |
+| Residual OTA offset, 16 samples | at most 0.5 mV | up to 251 uV | up to 122 uV | up to 478 uV | calibrate | met |
+| VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.66% to +0.27% | | | calibrate | met |
+| Supply current, clock stopped | at most 300 nA | 196 nA | 150 nA | 263 nA | calibrate | met |
 | Clocks from START to DONE | at most 10 | 7.7 | 7.7 | 7.7 | calibrate | met |
-| READY after VBAT crosses 2.4 V | at most 5 ms | 2.42 ms | 3.63 ms | 1.63 ms | startup | met |
+| READY after VBAT crosses 2.4 V | at most 5 ms | 2.50 ms | 3.69 ms | 1.66 ms | startup | met |
 | VBAT at which READY falls and rises again, slow ramp | 2.2 to 2.37 V | 2.29, 2.32 V | 2.30, 2.33 V | 2.30, 2.32 V | supply | met |
-| Start-up to within 1% of the calibrated VREF | at most 20 ms | 4.42 ms | 4.25 ms | 4.43 ms | startup | met |
-| Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.045% | 0.052% | 0.039% | line | met |
-| Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met |
+| Start-up to within 1% of the calibrated VREF | at most 20 ms | 4.42 ms | 4.40 ms | 4.43 ms | startup | met |
+| DAC reference at READY against its settled value | at most 1% | 0.44% | 0.04% | 2.3% | ready | not met at fast_hot |
+| Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.093% | 0.105% | not rerun | line | met (earlier run) |
+| Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met (earlier run) |
 | Loop phase margin, VREF on 2 pF | at least 60 deg | 88.8 deg | 88.3 deg | 89.2 deg | loop | met |
-| Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met |
+| Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met (earlier run) |
 | Comparator handshake margin | at least 20 ns | 111 ns | 164 ns | 77 ns | decision | met |
-| Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met |
-| Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met |
-| Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met |
+| Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met (earlier run) |
+| Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met (earlier run) |
+| Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met (earlier run) |
 
-The start-up cell reads a dead core at the emitters, and READY also waits for VBAT to pass a trip of about 2.3 V, below which the calibration is not right. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench and a mismatch-free calibration at the four crossings of the specification's ranges and writes `doc/crossings.txt`.
+The start-up cell reads a dead core at the emitters, and READY also waits for VBAT to pass a trip of about 2.3 V, below which the calibration is not right. The comparator's capture latches can still set on the common droop of the latch outputs, which the pending list names with the other open items. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench and a mismatch-free calibration at the four crossings of the specification's ranges and writes `doc/crossings.txt`.
 
 ## Use
 
