@@ -36,7 +36,7 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2301 V | 1.2318 V | 1.2273 V | calibrate | met |
+| VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2300 V | 1.2318 V | 1.2278 V | calibrate | met |
 | Residual OTA offset, mismatch-free part | at most 0.5 mV | 24 uV | 14 uV | 111 uV | calibrate | met |
 | Residual OTA offset, 16 samples | at most 0.5 mV | up to 251 uV | up to 122 uV | up to 478 uV | calibrate | met |
 | VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.66% to +0.27% | | | calibrate | met |
