@@ -159,42 +159,125 @@ def test_decision_sequence_is_checked_against_the_plan():
     with pytest.raises(ValueError):
         decision_post.expected_decisions([100e-6, -100e-6, 5.9e-3, -6e-3], plan)
     assert decision_post.expected_decisions(list(decision_post.SEQUENCE)) == [e > 0 for e in decision_post.SEQUENCE]
-    assert sorted(set(decision_post.SEQUENCE)) == [-6e-3, -100e-6, 100e-6, 6e-3]
+    # the residuals of a +6 mV and a -6 mV part come before the 100 uV strobes
+    assert decision_post.SEQUENCE[:8] == (6e-3, 2.8e-3, 1.2e-3, 0.4e-3, -6e-3, -2.8e-3, -1.2e-3, -0.4e-3)
+    assert sorted(set(decision_post.SEQUENCE[8:])) == [-100e-6, 100e-6]
+
+
+def test_latch_margin_is_the_nearer_rail_in_either_order():
+    import decision_post
+    vbat = [2.4] * 4
+    margin, high, low = decision_post.latch_input_margin([1.0, 2.1, 1.0, 1.0], [0.9, 0.9, 0.5, 0.9], vbat)
+    assert (margin, high, low) == pytest.approx((0.3, 2.1, 0.5))
+    margin, _, _ = decision_post.latch_input_margin([0.9, 0.9, 0.15, 0.9], [1.0, 2.1, 1.0, 1.0], vbat)
+    assert margin == pytest.approx(0.15)
+    margin, _, _ = decision_post.latch_input_margin([1.0, 2.5, 1.0, 1.0], [1.0] * 4, vbat)
+    assert margin == pytest.approx(-0.1)
+    with pytest.raises(ValueError):
+        decision_post.latch_input_margin([1.0, 1.0], [1.0], [2.4, 2.4])
+    with pytest.raises(ValueError):
+        decision_post.latch_input_margin([], [], [])
+
+
+def latch_waveforms(strobes, resolution, capture, supply=2.4, end=4000 * NS, step=2 * NS):
+    """STROBE high for 1 us from each start; the latch output given as low falls at the resolution time."""
+    times = [i * step for i in range(int(end / step) + 1)]
+    strobe, capen, on, op = [], [], [], []
+    for t in times:
+        active = [(start, low) for start, low in strobes if start <= t < start + 1000 * NS]
+        strobe.append(supply if active else 0.0)
+        capen.append(supply if active and t - active[0][0] >= capture else 0.0)
+        on.append(0.0 if active and t - active[0][0] >= resolution and active[0][1] == "on" else supply)
+        op.append(0.0 if active and t - active[0][0] >= resolution and active[0][1] == "op" else supply)
+    return times, strobe, capen, on, op, [supply] * len(times)
+
+
+def test_capture_timing_has_known_delays_for_either_output():
+    import decision_post
+    for low in ("on", "op"):
+        waves = latch_waveforms([(500 * NS, low), (2500 * NS, low)], 100 * NS, 400 * NS)
+        timing = decision_post.capture_timing(*waves)
+        assert len(timing) == 2
+        for capture, resolution in timing:
+            assert capture == pytest.approx(400 * NS, abs=4 * NS)
+            assert resolution == pytest.approx(100 * NS, abs=4 * NS)
+    ratio, margin, slowest = decision_post.capture_figures([(400 * NS, 100 * NS), (400 * NS, 200 * NS)])
+    assert (ratio, margin, slowest) == pytest.approx((2.0, 200, 200))
+    ratio, margin, slowest = decision_post.capture_figures([(400 * NS, 200 * NS), (400 * NS, 100 * NS)])
+    assert (ratio, margin, slowest) == pytest.approx((2.0, 200, 200))
+    ratio, margin, _ = decision_post.capture_figures([(300 * NS, 100 * NS), (800 * NS, 200 * NS)])
+    assert ratio == pytest.approx(3.0) and margin == pytest.approx(200)
+
+
+def test_capture_timing_fails_without_resolution_or_enable():
+    import decision_post
+    waves = latch_waveforms([(500 * NS, "on")], 2000 * NS, 400 * NS)
+    with pytest.raises(ValueError):
+        decision_post.capture_timing(*waves)
+    waves = latch_waveforms([(500 * NS, "on")], 100 * NS, 2000 * NS)
+    with pytest.raises(ValueError):
+        decision_post.capture_timing(*waves)
+    times, strobe, capen, on, op, vbat = latch_waveforms([], 100 * NS, 400 * NS)
+    with pytest.raises(ValueError):
+        decision_post.capture_timing(times, strobe, capen, on, op, vbat)
+    with pytest.raises(ValueError):
+        decision_post.capture_figures([])
 
 
 def test_decision_post_reads_both_runs_and_fails_on_a_missing_one(tmp_path, monkeypatch, capsys):
     import decision_post
     plan = decision_post.SEQUENCE
-    period, high = 1000 * NS, 500 * NS
+    period, high, supply = 1000 * NS, 500 * NS, 3.0
     times = [i * 2 * NS for i in range(int((len(plan) + 1) * period / (2 * NS)) + 1)]
 
-    def waveform(rdy_delay):
+    def waveform(rdy_delay, capture, peak):
         rows = []
         for t in times:
             phase = int(t // period) - 1
             within = t - (phase + 1) * period
             strobed = 0 <= phase < len(plan) and within < high
             clk = HIGH if strobed else 0.0
-            dec = HIGH if strobed and plan[phase] > 0 and within >= 20 * NS else 0.0
-            rdy = HIGH if strobed and within >= 20 * NS + rdy_delay else 0.0
+            dec = HIGH if strobed and plan[phase] > 0 and within >= capture + 20 * NS else 0.0
+            rdy = HIGH if strobed and within >= capture + 20 * NS + rdy_delay else 0.0
             # the next strobe's error is applied 200 ns into each CLK high phase
             error = plan[min(max(int((t - period - 200 * NS) // period) + 1, 0), len(plan) - 1)]
-            rows.append(f" {t:.6e} {clk} {t:.6e} {dec} {t:.6e} {rdy} {t:.6e} {error}\n")
+            strobe = supply if strobed else 0.0
+            capen = supply if strobed and within >= capture else 0.0
+            resolved = strobed and within >= 50 * NS
+            on = 0.0 if resolved and plan[phase] > 0 else supply
+            op = 0.0 if resolved and plan[phase] < 0 else supply
+            yp = peak if phase == 3 and strobed else 1.2
+            rows.append("".join(f" {t:.6e} {v}" for v in (clk, dec, rdy, error, supply, strobe, capen,
+                                                         on, op, yp, 1.0)) + "\n")
         return "".join(rows)
 
-    (tmp_path / "decision_2u").write_text(waveform(60 * NS))
-    (tmp_path / "decision_0.2u").write_text(waveform(40 * NS))
+    def figures(out):
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+    (tmp_path / "decision_2u").write_text(waveform(60 * NS, 200 * NS, 2.5))
+    (tmp_path / "decision_0.2u").write_text(waveform(40 * NS, 150 * NS, 1.9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     decision_post.main()
-    out = capsys.readouterr().out
-    assert f"decisions = {2 * len(plan)}" in out
-    assert "wrong_decisions = 0" in out
-    margin = float(out.split("handshake_ns = ")[1].split()[0])
-    assert margin == pytest.approx(40, abs=2.5)
-    (tmp_path / "decision_2u").write_text(waveform(40 * NS))
-    (tmp_path / "decision_0.2u").write_text(waveform(60 * NS))
+    out = figures(capsys.readouterr().out)
+    assert out["decisions"] == 2 * len(plan)
+    assert out["wrong_decisions"] == 0
+    assert out["handshake_ns"] == pytest.approx(40, abs=2.5)
+    assert out["latch_input_high_v"] == pytest.approx(2.5)
+    assert out["latch_input_low_v"] == pytest.approx(1.0)
+    assert out["latch_margin_v"] == pytest.approx(0.5)
+    assert out["resolution_ns"] == pytest.approx(50, abs=4)
+    assert out["capture_ratio"] == pytest.approx(3.0, abs=0.2)
+    assert out["capture_margin_ns"] == pytest.approx(100, abs=4)
+    (tmp_path / "decision_2u").write_text(waveform(40 * NS, 150 * NS, 1.9))
+    (tmp_path / "decision_0.2u").write_text(waveform(60 * NS, 200 * NS, 2.5))
     decision_post.main()
-    assert float(capsys.readouterr().out.split("handshake_ns = ")[1].split()[0]) == pytest.approx(40, abs=2.5)
+    out = figures(capsys.readouterr().out)
+    assert out["handshake_ns"] == pytest.approx(40, abs=2.5)
+    assert out["latch_margin_v"] == pytest.approx(0.5)
+    assert out["capture_ratio"] == pytest.approx(3.0, abs=0.2)
+    (tmp_path / "decision_0.2u").write_text(" 0 0 0 1\n")
+    with pytest.raises(ValueError):
+        decision_post.main()
     (tmp_path / "decision_0.2u").unlink()
     with pytest.raises(FileNotFoundError):
         decision_post.main()
