@@ -292,3 +292,18 @@ Findings on the first landed circuit
      - serious
      - A capture latch that sets only while the other latch output is still above its inverter fixed this case and fast_hot sample 16 (478 uV, both latches set), but ended slow_cold sample 3 at 1479 uV in the whole run, so it was withdrawn. Not fixed.
      - Open, see the note on the capture on the common droop
+   * - A capture latch decided on the common droop of the latch outputs
+     - slow_cold sample 13, bit-3 strobe with OUT 88 mV above CREF, decided low with YP at 2.99 V on a 2.4 V battery, and fast_hot sample 16, both capture latches set at the bit-2 strobe (478 uV). The latch inputs were reset to VBAT and the preamplifier's free output rose to VBAT, so both latch input devices were fully on.
+     - serious
+     - The latch inputs are reset to VR, about 0.1 V above an NMOS threshold, and a PMOS clamp pair across the preamplifier's outputs keeps its free output below VBAT. Mismatch-free, the latch inputs stay between 0.56 and 2.05 V over the decision bench's strobes.
+     - ``latch_input_margin``, see the note on latch inputs inside the rails and a delayed capture
+   * - No output threshold told a settled latch from the droop
+     - slow_cold, 2.4 V and 0 C. A static gate on VBAT switches between about 0.9 and 1.3 V, the window the common droop passes through. A capture qualified by the other output's level ended slow_cold sample 3 at 1479 uV and was withdrawn.
+     - serious
+     - The capture latches are enabled by CAPEN, a delay of 1.0 to 1.6 us from STROBE made by a 50 fF capacitor discharged by a copy of the replica current to a PMOS threshold below VBAT, 5.6 to 10 times the slowest resolution at 100 uV.
+     - ``capture_after_resolution``
+   * - The decision bench did not meet the strobes that a search meets
+     - fast_hot sample 16 decided wrong in the calibrate bench, while the decision bench with the same comparator gave no wrong decision, because it strobed 6 mV only once of each sign, after its 100 uV strobes, where a search meets a run of large residuals of one sign first.
+     - serious
+     - The decision bench strobes the residuals of a +6 mV part (6, 2.8, 1.2 and 0.4 mV) and of a -6 mV part before +100 uV twice and -100 uV twice, at step limits of 2 and 0.2 us, and holds only what a decision passes through, so a run takes about 90 s.
+     - ``decision_wrong``, see the note on the cost of the decision bench
