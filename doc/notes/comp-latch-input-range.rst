@@ -28,6 +28,10 @@ A first cut fed VR with 25 nA through a diode of W 0.5 and L 8.
 At fast_hot the 100 uV strobes then took 373 ns to resolve, with the latch inputs near 0.5 V, and the capture came only 2.7 times the resolution after the strobe.
 With the longer diode and twice the current, VR rose from 0.91 to 1.08 V at slow_cold, and the slowest resolution at fast_hot is 183 ns.
 
+A second cut still let STR fall as fast as before when EQ rose.
+The input switches, whose sources sit at VR, conduct only once EQ is about an NMOS threshold above VR, later than STR falls, so the latch reset lifted the higher input by about 0.3 V before its switch held it (YN from 1.76 to 2.05 V at slow_cold, and 2.10 V in sample 3), after the decision had been captured.
+MSTRE, which pulls STR down on EQ, is now a weak W 0.42 and L 8 device, so the latch resets some tens of ns after the switches conduct, and the highest input at slow_cold fell to 1.83 V.
+
 Result
 ------
 
@@ -49,7 +53,7 @@ The decision bench, mismatch-free, at both step limits, gave no wrong decision a
      - 7.2
      - 111 ns
    * - slow_cold
-     - 0.75 to 2.05 V
+     - 0.75 to 1.83 V
      - 154 ns
      - 1.57 us
      - 10.2
@@ -60,9 +64,6 @@ The decision bench, mismatch-free, at both step limits, gave no wrong decision a
      - 1.03 us
      - 5.6
      - 77 ns
-
-The highest latch input of every run comes just after RDY, when EQ resets the latch and closes the input switches at the same time: the latch's reset lifts the higher input by about 0.3 V (YN from 1.76 to 2.05 V at slow_cold) before its switch conducts.
-The decision is held by then, and the margin row counts that peak.
 
 RDY now rises about 1.2 to 1.7 us after STROBE instead of about 0.2 us, which leaves the new trial code 13.5 us of equalize.
 The mismatch-free calibrate bench with this comparator ended at code 32 at every corner, with 24, 14 and 111 uV of residual offset at typical, slow_cold and fast_hot.
