@@ -295,7 +295,7 @@ Findings on the first landed circuit
    * - A capture latch decided on the common droop of the latch outputs
      - slow_cold sample 13, bit-3 strobe with OUT 88 mV above CREF, decided low with YP at 2.99 V on a 2.4 V battery, and fast_hot sample 16, both capture latches set at the bit-2 strobe (478 uV). The latch inputs were reset to VBAT and the preamplifier's free output rose to VBAT, so both latch input devices were fully on.
      - serious
-     - The latch inputs are reset to VR, about 0.1 V above an NMOS threshold, and a PMOS clamp pair across the preamplifier's outputs keeps its free output below VBAT. Mismatch-free, the latch inputs stay between 0.56 and 2.05 V over the decision bench's strobes.
+     - The latch inputs are reset to VR, about 0.1 V above an NMOS threshold, and a PMOS clamp pair across the preamplifier's outputs keeps its free output below VBAT. STR also falls slowly after EQ, so the latch resets once its inputs are held. Mismatch-free, the latch inputs stay between 0.55 and 1.83 V over the decision bench's strobes.
      - ``latch_input_margin``, see the note on latch inputs inside the rails and a delayed capture
    * - No output threshold told a settled latch from the droop
      - slow_cold, 2.4 V and 0 C. A static gate on VBAT switches between about 0.9 and 1.3 V, the window the common droop passes through. A capture qualified by the other output's level ended slow_cold sample 3 at 1479 uV and was withdrawn.
@@ -307,3 +307,8 @@ Findings on the first landed circuit
      - serious
      - The decision bench strobes the residuals of a +6 mV part (6, 2.8, 1.2 and 0.4 mV) and of a -6 mV part before +100 uV twice and -100 uV twice, at step limits of 2 and 0.2 us, and holds only what a decision passes through, so a run takes about 90 s.
      - ``decision_wrong``, see the note on the cost of the decision bench
+   * - Both capture latches set without input during the capture delay
+     - fast_hot sample 3, decision bench, 0.2 us limit, strobe at -1.2 mV. With OP falling the right way, both capture latches went high in one step of 0.6 ns, 66 ns after STROBE, so DEC was wrong. They were cleared only while STROBE was low and were left bistable without input through the 1 us delay.
+     - serious
+     - The capture latches are cleared by CEB, the inverted capture enable, so they are held cleared until CAPEN rises.
+     - ``decision_wrong`` at fast_hot, see the note on capture latches set together without input

@@ -23,6 +23,7 @@ The latch inputs are reset through NMOS switches on EQ to VR, the gate of a long
 A pair of diode-connected PMOS devices across DA and DB, each in its own well, bounds the preamplifier's differential swing to about a PMOS threshold, so the free output stays below VBAT.
 The capture latches are enabled by CAPEN, which rises once a 50 fF capacitor, precharged to VBAT while STROBE is low, has been discharged by about 50 nA from NR to a PMOS threshold below VBAT.
 That delay does not depend on VBAT, and it lies well after the latch has resolved, so the capture reads outputs that are already at the rails, and neither capture latch can be set by the droop.
+The capture latches are held cleared by CEB, the inverted enable, until then (see the note on capture latches set together without input).
 
 A first cut fed VR with 25 nA through a diode of W 0.5 and L 8.
 At fast_hot the 100 uV strobes then took 373 ns to resolve, with the latch inputs near 0.5 V, and the capture came only 2.7 times the resolution after the strobe.
@@ -35,7 +36,7 @@ MSTRE, which pulls STR down on EQ, is now a weak W 0.42 and L 8 device, so the l
 Result
 ------
 
-The decision bench, mismatch-free, at both step limits, gave no wrong decision and these figures:
+The decision bench, mismatch-free, at both step limits, gave no wrong decision and these figures, with the capture latches held cleared until CAPEN:
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +52,7 @@ The decision bench, mismatch-free, at both step limits, gave no wrong decision a
      - 164 ns
      - 1.19 us
      - 7.2
-     - 111 ns
+     - 110 ns
    * - slow_cold
      - 0.75 to 1.83 V
      - 154 ns
@@ -63,7 +64,7 @@ The decision bench, mismatch-free, at both step limits, gave no wrong decision a
      - 183 ns
      - 1.03 us
      - 5.6
-     - 77 ns
+     - 76 ns
 
 RDY now rises about 1.2 to 1.7 us after STROBE instead of about 0.2 us, which leaves the new trial code 13.5 us of equalize.
 The mismatch-free calibrate bench with this comparator ended at code 32 at every corner, with 24, 14 and 111 uV of residual offset at typical, slow_cold and fast_hot.

@@ -49,13 +49,15 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 | Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.093% | 0.105% | not rerun | line | met (earlier run) |
 | Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met (earlier run) |
 | Loop phase margin, VREF on 2 pF | at least 60 deg | 88.8 deg | 88.3 deg | 89.2 deg | loop | met |
-| Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met (earlier run) |
-| Comparator handshake margin | at least 20 ns | 111 ns | 164 ns | 77 ns | decision | met |
+| Wrong decisions over the residuals of +-6 mV parts and at +-100 uV, two step limits, 16 samples | 0 | 0 (mismatch-free) | 0 | 0 | decision | met at slow_cold and fast_hot, typical samples not rerun |
+| Comparator handshake margin | at least 20 ns | 110 ns | 164 ns | 76 ns | decision | met |
+| Latch inputs inside VSS and VBAT, 16 samples | at least 0.2 V | 0.65 V (mismatch-free) | 0.53 V | 0.52 V | decision | met at slow_cold and fast_hot, typical samples not rerun |
+| Capture delay over the latch's resolution, 16 samples | at least 3 | 7.2 (mismatch-free) | 9.2 | 5.1 | decision | met at slow_cold and fast_hot, typical samples not rerun |
 | Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met (earlier run) |
 | Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met (earlier run) |
 | Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met (earlier run) |
 
-The start-up cell reads a dead core at the emitters, and READY also waits for VBAT to pass a trip of about 2.3 V, below which the calibration is not right. The comparator's capture latches can still set on the common droop of the latch outputs, which the pending list names with the other open items. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench and a mismatch-free calibration at the four crossings of the specification's ranges and writes `doc/crossings.txt`.
+The start-up cell reads a dead core at the emitters, and READY also waits for VBAT to pass a trip of about 2.3 V, below which the calibration is not right. The comparator resets its latch inputs to a level about an NMOS threshold above VSS and clamps its preamplifier's swing, so the latch inputs stay inside the rails, and it captures its decision only about 1 to 1.6 us after the strobe, five or more times the latch's slowest resolution. The drawn core has its own configuration, `signoff/smivref_core.toml`, with DRC, LVS and the rows of use case 1 on the extracted cells. `make crossings` runs each block's shortest bench and a mismatch-free calibration at the four crossings of the specification's ranges and writes `doc/crossings.txt`.
 
 ## Use
 
