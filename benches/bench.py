@@ -16,6 +16,7 @@ LOGIC = ROOT / "build" / "logic" / "smivref_cal.vvp"
 CLOCK_PERIOD = 30.517578e-6
 FIGURE = re.compile(r"^figure (\w+) = (\S*)$", re.MULTILINE)
 SHARED = ROOT / "build" / "shared"
+NODE = re.compile(r"\.ic v\(([^()\s]+)\) = (\S+)")
 INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+[\"']?([^\"'\s]+)", re.IGNORECASE | re.MULTILINE)
 
 # d_cosim cannot take back a step that Icarus has already run, so when ngspice rejects a step at a logic
@@ -220,6 +221,21 @@ def mismatch():
     if len(found) != 1 or found[0] not in ("0", "1"):
         raise RuntimeError(f"the sign-off header has no single mismatch switch: {found}")
     return found[0] == "1"
+
+
+def nodeset(path):
+    """The .nodeset lines for the node voltages that ngspice's wrnodev wrote as .ic lines."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = NODE.fullmatch(line.strip())
+        if not found:
+            raise ValueError(f"{path}: a line does not read as a node voltage: {line!r}")
+        lines.append(f".nodeset v({found[1]})={float(found[2]):.12g}")
+    if not lines:
+        raise ValueError(f"{path}: no node voltages")
+    return "\n".join(lines) + "\n"
 
 
 def fixture(name):
