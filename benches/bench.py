@@ -1,8 +1,5 @@
 """Decks of the command benches: the sign-off header, the cells, the upper levels, ngspice."""
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import shutil
@@ -15,9 +12,7 @@ LEVELS = ("spice/smivref_ota.spice", "spice/smivref_analog.spice")
 LOGIC = ROOT / "build" / "logic" / "smivref_cal.vvp"
 CLOCK_PERIOD = 30.517578e-6
 FIGURE = re.compile(r"^figure (\w+) = (\S*)$", re.MULTILINE)
-SHARED = ROOT / "build" / "shared"
 NODE = re.compile(r"\.ic v\(([^()\s]+)\) = (\S+)")
-INCLUDE = re.compile(r"^\.(?:include|inc|lib)\s+[\"']?([^\"'\s]+)", re.IGNORECASE | re.MULTILINE)
 
 # d_cosim cannot take back a step that Icarus has already run, so when ngspice rejects a step at a logic
 # edge, the shim reports how far the logic is ahead and goes on; every handshake keeps 20 ns of margin,
@@ -89,100 +84,6 @@ def simulate(name, text, workdir):
     found = figures(result.stdout)
     found["cosim_lead"] = lead
     return found
-
-
-def digest(text, workdir):
-    """Digest of a deck as ngspice reads it in WORKDIR: the text, the files it includes, the logic image, the start-up file, the simulator.
-
-    Each include names its file by the file's own digest, and comment lines of included files are left out,
-    so that two runs whose decks read the same circuit from their own folders give one digest. Files of the
-    project and of the run folder count by their text, installed files (the kit) by path, size and date."""
-    named, workdir = str(Path(workdir)), Path(workdir).resolve()
-    known = {}
-
-    def sha(data):
-        return hashlib.sha256(data.encode()).hexdigest()
-
-    def part(path, trail):
-        if path in trail:
-            raise RuntimeError(f"{path} includes itself")
-        if path not in known:
-            if not path.is_file():
-                raise RuntimeError(f"the deck includes {path}, which does not exist")
-            if path.is_relative_to(workdir) or path.is_relative_to(ROOT):
-                lines = [line for line in path.read_text().splitlines() if not line.startswith("*")]
-                known[path] = sha(expand("\n".join(lines), path.parent, (*trail, path)))
-            else:
-                known[path] = sha(f"{path} {path.stat().st_size} {path.stat().st_mtime_ns}")
-        return known[path]
-
-    def expand(source, folder, trail):
-        def name(match):
-            path = (folder / os.path.expandvars(match[1])).resolve()
-            return match[0].replace(match[1], part(path, trail))
-        return INCLUDE.sub(name, source)
-
-    parts = [expand(text, workdir, ()).replace(str(workdir), "RUN").replace(named, "RUN")]
-    if LOGIC.name in text:
-        parts.append(hashlib.sha256(LOGIC.read_bytes()).hexdigest())
-    start_up = Path(os.environ.get("SPICE_USERINIT_DIR", Path.home())) / ".spiceinit"
-    parts.append(start_up.read_text() if start_up.is_file() else "")
-    simulator = shutil.which("ngspice")
-    if simulator is None:
-        raise RuntimeError("ngspice is not on the path")
-    # the code models and the co-simulation runtime beside the simulator count as installed files
-    simulator = Path(simulator).resolve()
-    for path in [simulator, *sorted((simulator.parents[1] / "lib" / "ngspice").glob("*"))]:
-        parts.append(f"{path} {path.stat().st_size} {path.stat().st_mtime_ns}")
-    return sha("\n\0".join(parts))
-
-
-def read_shared(path, key):
-    """The figures that a shared run stored; a file that does not parse or holds another key is an error."""
-    try:
-        stored = json.loads(Path(path).read_text())
-        figures, log = stored["figures"], stored["log"]
-        if stored["key"] != key:
-            raise ValueError(f"it holds key {stored['key']}")
-        if not figures or not all(isinstance(value, float) for value in figures.values()):
-            raise ValueError("its figures are not numbers")
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise RuntimeError(f"the shared result {path} does not read ({error}); remove it to run the deck again") from None
-    return figures, log
-
-
-def shared(name, text, workdir, wait=True, keep=(), run=None):
-    """simulate(name, text, workdir), run once for all runs whose decks have the same digest.
-
-    The first run takes the lock and simulates; the others wait on the lock, read its figures and get
-    copies of the files named in keep. With wait=False a run that finds the lock taken gets None at once,
-    to do other work first. Only a finished simulation writes its figures, in one rename, so a failed or
-    stopped run leaves none."""
-    key = digest(text, workdir)
-    folder = SHARED / f"{name}_{key}"
-    folder.mkdir(parents=True, exist_ok=True)
-    result = folder / "figures.json"
-    with open(folder / "lock", "w") as lock:
-        try:
-            fcntl.flock(lock, fcntl.LOCK_EX | (0 if wait else fcntl.LOCK_NB))
-        except BlockingIOError:
-            return None
-        log = Path(workdir) / f"{name}.log"
-        if result.exists():
-            found, source = read_shared(result, key)
-            for file in keep:
-                if not (folder / file).is_file():
-                    raise RuntimeError(f"the shared run in {folder} kept no {file}; remove the folder to run the deck again")
-                shutil.copyfile(folder / file, Path(workdir) / file)
-            log.write_text(f"bench: figures of {result}, whose run's log is {source}\n")
-            return found
-        found = (run or simulate)(name, text, workdir)
-        for file in (*keep, log.name):
-            shutil.copyfile(Path(workdir) / file, folder / file)
-        part = folder / "figures.part"
-        part.write_text(json.dumps({"key": key, "figures": found, "log": str(folder / log.name)}, indent=1))
-        os.replace(part, result)
-        return found
 
 
 def header(workdir, name, **settings):

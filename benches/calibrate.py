@@ -1,4 +1,4 @@
-"""Calibration of the part or of one sample, and at the typical corner of the mismatch-free part that the samples share."""
+"""Calibration of the part or of one sample, judged at the typical corner against a DC trim search of the mismatch-free part."""
 
 import os
 import re
@@ -8,13 +8,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
 import handshake
+import trim
 
 END = 3.0e-3
-STATE_NODES = ("vg", "a", "b", "e8", "top2", "tail")
+STATE_NODES = trim.STATE_NODES
 EARLIER = END - 0.5e-3
 UNTRIMMED_AT = 55e-6
 OPERATING_POINT = "operating_point.ic"
-NODE = re.compile(r"\.ic v\(([^()\s]+)\) = (\S+)")
+STROBES = 6
+# 100 uV at the OTA input times the integration gain, about 60 at slow_cold
+DECISION_BUDGET = 6e-3
+# OUT and CREF are read this long before CLK crosses half its swing, ahead of the strobe's kick
+BEFORE_STROBE = 10e-9
+RAMP_NODE = re.compile(r"^\.nodeset v\((xanalog\.[^()\s]+|vg|out|vgr)\)=(\S+)$")
 
 
 def trim_code(levels, vdig):
@@ -49,21 +55,41 @@ def settle_pct(at_ready, at_release, at_strobe):
     return 100 * abs(at_strobe - at_release) / abs(step)
 
 
-def handshake_margin(path):
-    """Smallest handshake margin in ns of a run, from the CLK, DEC and RDY waveforms it wrote."""
-    times, (clk, dec, rdy) = handshake.read_columns(path, 3)
-    return handshake.handshake_ns(handshake.strobes(times, clk, dec, rdy, 0.5 * max(clk)))
+def decision_misses(phases, differences, budget=DECISION_BUDGET):
+    """Strobes whose DEC disagrees with the sign of OUT minus CREF where that difference exceeds the budget.
+
+    DEC high means OUT above CREF, on which the register clears the trial bit. PHASES are the CLK high
+    phases of handshake.strobes and DIFFERENCES OUT minus CREF just before each of them; a phase without
+    a decision is no strobe."""
+    if len(phases) != len(differences):
+        raise ValueError(f"{len(phases)} CLK high phases against {len(differences)} differences")
+    judged = [(phase, difference) for phase, difference in zip(phases, differences) if phase["ready"] is not None]
+    misses = sum(1 for phase, difference in judged if abs(difference) > budget and phase["dec"] != (difference > 0))
+    return misses, len(judged)
+
+
+def strobe_figures(path):
+    """Handshake margin in ns, decision misses and strobes of a run, from its CLK, DEC, RDY, OUT and CREF waveforms."""
+    times, (clk, dec, rdy, out, cref) = handshake.read_columns(path, 5)
+    phases = handshake.strobes(times, clk, dec, rdy, 0.5 * max(clk))
+    difference = [high - low for high, low in zip(out, cref)]
+    before = [handshake.level_at(times, difference, max(phase["start"] - BEFORE_STROBE, times[0])) for phase in phases]
+    misses, strobes = decision_misses(phases, before)
+    if strobes != STROBES:
+        raise ValueError(f"{path}: {strobes} decisions in the calibration, {STROBES} expected")
+    return {"handshake_ns": handshake.handshake_ns(phases), "decision_misses": misses, "strobes": strobes}
 
 
 def control(name):
     # measure names must differ from node names, or the measure replaces the node's vector
     nodes = "v(vdig) v(vref) v(ready) v(done) v(start) v(clk) v(xchip.dec_b) v(xchip.rdy_b) i(vbat)"
+    nodes += " v(xchip.xanalog.out) v(xchip.xanalog.cref)"
     nodes += " v(xchip.xanalog.a) v(xchip.xanalog.b) v(xchip.xanalog.xota.dp) v(xchip.xanalog.xota.dn)"
     nodes += "".join(f" v(trim{bit})" for bit in range(6))
     nodes += "".join(f" v(xchip.xanalog.{node})" for node in STATE_NODES)
     lines = [f"save {nodes}",
              f"tran 0.5u {END} 0 10u",
-             f"wrdata {name}_handshake v(clk) v(xchip.dec_b) v(xchip.rdy_b)",
+             f"wrdata {name}_strobes v(clk) v(xchip.dec_b) v(xchip.rdy_b) v(xchip.xanalog.out) v(xchip.xanalog.cref)",
              "let vhalf = 0.5 * mean(v(vdig))",
              "let load = v(xchip.xanalog.xota.dp) - v(xchip.xanalog.xota.dn)",
              "meas tran ready_start find v(ready) at=0",
@@ -91,23 +117,26 @@ def control(name):
     return lines
 
 
-def nodeset(path):
-    """The .nodeset lines for the node voltages that ngspice's wrnodev wrote as .ic lines."""
+def hint(name):
+    return bench.fixture(name).replace("PREFIX.", "xchip.xanalog.")
+
+
+def chip_hint(text):
+    """The analog top's nodes of a DC trim search's ramp hint, named as in the chip."""
     lines = []
-    for line in Path(path).read_text().splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        found = NODE.fullmatch(line.strip())
-        if not found:
-            raise ValueError(f"{path}: a line does not read as a node voltage: {line!r}")
-        lines.append(f".nodeset v({found[1]})={float(found[2]):.12g}")
+    for line in text.splitlines():
+        found = RAMP_NODE.match(line)
+        if found:
+            node = found[1].removeprefix("xanalog.")
+            lines.append(f".nodeset v(xchip.xanalog.{node})={found[2]}")
     if not lines:
-        raise ValueError(f"{path}: no node voltages")
+        raise ValueError("the ramp hint holds no node of the analog top")
     return "\n".join(lines) + "\n"
 
 
-def hint(name):
-    return bench.fixture(name).replace("PREFIX.", "xchip.xanalog.")
+def ramp_start(workdir, header=None):
+    """A hint from the end of a battery ramp of the analog top at mid-scale, a state that the part reaches."""
+    return ".options itl1=400\n" + chip_hint(trim.start(workdir, header, "ramp"))
 
 
 def deck(name, header=None, start=None, control_lines=None):
@@ -124,12 +153,12 @@ def ready_low_at_start(log):
         return False
 
 
-def run(name, text, workdir):
-    """bench.simulate, repeated from the hint of the slow part at 0 C where the general hint fails.
+def run(name, text, workdir, header=None):
+    """bench.simulate, repeated from the end of a battery ramp where the general hint finds READY low.
 
-    At ss, 4.2 V and 0 C the search from the general hint ends with VREF at 0.48 V and READY low, and
-    READY rises only after the last clock, so the run fails. Such a run is repeated from the cold hint,
-    and a state that READY accepts stays as found."""
+    At ss, 4.2 V and 0 C the search from the general hint ends with VREF at 2.69 V and READY low, a state
+    that the part does not reach from a ramp. A part whose READY stays low from the ramp as well keeps
+    the figures of that state."""
     general = hint("nodeset.spice")
     log = Path(workdir) / f"{name}.log"
     try:
@@ -137,9 +166,9 @@ def run(name, text, workdir):
     except RuntimeError:
         if general not in text or not ready_low_at_start(log):
             raise
-        log.rename(log.with_name(f"{name}_first_hint.log"))
+        log.rename(log.with_name(f"{name}_general_hint.log"))
     try:
-        return bench.simulate(name, text.replace(general, hint("nodeset_cold.spice")), workdir)
+        return bench.simulate(name, text.replace(general, ramp_start(workdir, header)), workdir)
     except RuntimeError:
         found = uncalibrated(log)
         if found is None:
@@ -162,65 +191,45 @@ def uncalibrated(log):
     return found
 
 
-def operating_point(workdir):
+def operating_point(workdir, header):
     """The operating point of the mismatch-free part at this corner, as a hint for a sample's own.
 
     From the general hint, the search for some samples overflowed a DAC resistor's expression or ended in
     the dead state of the core, while from the mismatch-free point it converges at once; whether the core
     leaves its dead state is the dead_core bench's question."""
-    header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
+    name = "operating_point"
     lines = ["op", f"wrnodev {OPERATING_POINT}", "let ready_start = v(ready)", "let vdig_level = v(vdig)",
              'echo "figure ready_start = $&ready_start"', 'echo "figure vdig = $&vdig_level"']
-
-    def search(name, text, folder):
-        found = bench.simulate(name, text, folder)
-        if found["ready_start"] < 0.5 * found["vdig"]:
-            found = bench.simulate(name, text.replace(hint("nodeset.spice"), hint("nodeset_cold.spice")), folder)
-        if found["ready_start"] < 0.5 * found["vdig"]:
-            raise RuntimeError(f"the mismatch-free operating point has READY low, see {Path(folder) / name}.log")
-        return found
-
-    bench.shared("operating_point", deck("operating_point", header, control_lines=lines), workdir,
-                 keep=(OPERATING_POINT,), run=search)
-    return nodeset(Path(workdir) / OPERATING_POINT)
-
-
-def shared(workdir, header=None, wait=True, partial=False):
-    """The calibration of the mismatch-free part, which the benches of a corner run once between them.
-
-    Only the calibrate bench itself takes the figures of a part that did not calibrate."""
-    found = bench.shared("calibration", deck("calibration", header), workdir, wait=wait,
-                         keep=("calibration_handshake",), run=run)
-    if found is not None and "uncalibrated" in found and not partial:
-        raise RuntimeError(f"the mismatch-free part did not calibrate, READY stayed low; see {workdir}")
-    return found
+    text = deck(name, header, control_lines=lines)
+    found = bench.simulate(name, text, workdir)
+    if found["ready_start"] < 0.5 * found["vdig"]:
+        Path(workdir, f"{name}.log").rename(Path(workdir, f"{name}_general_hint.log"))
+        found = bench.simulate(name, text.replace(hint("nodeset.spice"), ramp_start(workdir, header)), workdir)
+    if found["ready_start"] < 0.5 * found["vdig"]:
+        raise RuntimeError(f"the mismatch-free operating point has READY low, see {Path(workdir) / name}.log")
+    return bench.nodeset(Path(workdir) / OPERATING_POINT)
 
 
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
-
-    # the error against the mismatch-free part is judged at the typical corner only
     typical = os.environ.get("SIGNOFF_CORNER") == "typical"
     sampled = bench.mismatch()
-    nominal = None
-    if typical and sampled:
-        # with its mismatch switched off and a fixed seed, a sample's header is the corner's own, so the
-        # samples share the mismatch-free part with the runs without mismatch. a sample that finds it
-        # being simulated runs its own part first and then waits for it.
-        nominal_header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
-        nominal = shared(workdir, nominal_header, wait=False)
 
+    # a sample starts from the mismatch-free part's operating point, which it simulates itself
     name = "sample" if sampled else "calibration"
     if sampled:
-        sample = bench.simulate(name, deck(name, start=".options itl1=400\n" + operating_point(workdir)), workdir)
+        nominal_header = bench.header(workdir, "header_nominal.spice", mismatch=0, seed=1)
+        start = ".options itl1=400\n" + operating_point(workdir, nominal_header)
+        sample = bench.simulate(name, deck(name, start=start), workdir)
     else:
-        sample = shared(workdir, partial=True)
+        sample = run(name, deck(name), workdir)
     vdig = sample["vdig"]
+    code = trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig)
     results = {
         "vref": sample["vref_end"],
         "offset_uv": abs(sample["vb"] - sample["va"]) * 1e6,
         "ivbat_na": abs(sample["ibat"]) * 1e9,
-        "code": trim_code([sample[f"bit{bit}"] for bit in range(6)], vdig),
+        "code": code,
         "drift_uv": abs(sample["vref_end"] - sample["vref_earlier"]) * 1e6,
     }
 
@@ -229,20 +238,22 @@ def main():
         results.update({
             "cal_clocks": clocks(sample["t_start"], sample["t_done"]),
             "code_settle_pct": settle_pct(sample["load_ready"], sample["load_release"], sample["load_strobe"]),
-            "handshake_ns": handshake_margin(workdir / f"{name}_handshake"),
             "cosim_lead_ps": sample["cosim_lead"] * 1e12,
         })
+        results.update(strobe_figures(workdir / f"{name}_strobes"))
 
+    # the error against the mismatch-free part is judged at the typical corner only
     if typical:
-        if not sampled:
-            nominal = sample
-        elif nominal is None:
-            nominal = shared(workdir, nominal_header)
+        if sampled:
+            nominal = trim.trim(workdir, nominal_header, name="trim_nominal")
+            vref_nominal, code_nominal = nominal["vref"], nominal["code"]
+        else:
+            vref_nominal, code_nominal = sample["vref_end"], code
         results.update({
-            "vref_nominal": nominal["vref_end"],
-            "vref_error_pct": error_pct(sample["vref_end"], nominal["vref_end"]),
-            "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], nominal["vref_end"]),
-            "code_nominal": trim_code([nominal[f"bit{bit}"] for bit in range(6)], vdig),
+            "vref_nominal": vref_nominal,
+            "vref_error_pct": error_pct(sample["vref_end"], vref_nominal),
+            "vref_error_untrimmed_pct": error_pct(sample["vref_untrimmed"], vref_nominal),
+            "code_nominal": code_nominal,
         })
 
     for name, value in results.items():

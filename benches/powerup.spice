@@ -1,14 +1,14 @@
 * smivref power-up testbench: battery ramp, logic rail, reset and START set by parameters
 .param tclk=30.517578u
-.param vdig_on=1 rst_on=1 tramp=100u tstart=4m start_on_ready=0 clocks=200
+.param vdig_on=1 rst_on=1 tramp=100u tstart=4m tclkon=3.8m start_on_ready=0 clocks=200
 
 vbat vbat 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 {vdig*vdig_on}
 
-* host: the clock runs from 3.8 ms, or from 50 us when START follows READY, until DONE;
+* host: the clock runs from tclkon, or from 50 us when START follows READY, until DONE;
 * counted trains leave no breakpoints once they are over, and a train that the case does not use,
 * or one without a logic rail, starts after the run, because its edges would still be breakpoints
-vclkraw clkraw 0 pulse(0 {vdig*vdig_on} {max(start_on_ready, 1-vdig_on) > 0.5 ? 1 : 3.8m} 20n 20n {tclk/2-20n} {tclk} {clocks})
+vclkraw clkraw 0 pulse(0 {vdig*vdig_on} {max(start_on_ready, 1-vdig_on) > 0.5 ? 1 : tclkon} 20n 20n {tclk/2-20n} {tclk} {clocks})
 vclkfree clkfree 0 pulse(0 {vdig*vdig_on} {min(start_on_ready, vdig_on) > 0.5 ? 50u : 1} 20n 20n {tclk/2-20n} {tclk} {clocks})
 bclk clkgate 0 v = v(done) > {vdig/2} ? 0 : ({start_on_ready} > 0.5 ? v(clkfree) : v(clkraw))
 rclk clkgate clk 1k

@@ -1,4 +1,4 @@
-"""Start-up from a battery ramp, judged against a calibration of the same corner."""
+"""Start-up from a battery ramp, judged against a DC trim search of the same corner."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
-import calibrate
+import trim
 
 END = 21e-3
 BATTERY_MIN = 2.4
@@ -47,14 +47,10 @@ def control():
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
 
-    # the reference is the calibration that the calibrate bench runs at this corner. when another run
-    # is simulating it, the ramp runs here first.
-    reference = calibrate.shared(workdir, wait=False)
-
     body = bench.fixture("smivref_chip.spice") + bench.fixture("startup_ramp.spice")
     vdig = bench.simulate("startup", bench.deck("smivref start-up from a battery ramp", body, control()),
                           workdir)["vdig"]
-    reference = (reference or calibrate.shared(workdir))["vref_end"]
+    reference = trim.trim(workdir)["vref"]
     times, (vbat, vref, ready, done) = bench.read_wrdata(workdir / "startup.txt", 4)
 
     t_battery = crossing(times, vbat, BATTERY_MIN)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
-import calibrate
+import trim
 
 TRIM_CONDITIONS = {"temp": 37, "vdd": 3.0}
 TEMPERATURES = (0, 10, 20, 30, 40, 50, 60, 70)
@@ -103,7 +103,7 @@ def tempco(code, state, trimmed, workdir):
         if abs(point["vref"] - point["vref_earlier"]) > SETTLED:
             raise RuntimeError(f"tempco: at {temp} C vref still moved by "
                                f"{1e6 * abs(point['vref'] - point['vref_earlier']):.0f} uV in its last 0.5 ms")
-        if not running(point["vref"], point["ibat"], trimmed["vref_end"], abs(trimmed["ibat"])):
+        if not running(point["vref"], point["ibat"], trimmed["vref"], trimmed["ibat"]):
             raise RuntimeError(f"tempco: at {temp} C the core left its running state "
                                f"(vref {point['vref']:.4g} V, supply {abs(point['ibat']) * 1e9:.4g} nA)")
         vrefs.append(point["vref"])
@@ -116,12 +116,9 @@ def main(argv):
         sys.exit("usage: sweep.py line|tempco")
     kind = argv[1]
     workdir = Path(os.environ["SIGNOFF_DIR"])
-    # the trim header replaces the conditions that the line and tempco runs of a corner differ in, so
-    # they share one calibration, which at the typical corner is also the calibrate bench's
-    trimmed = calibrate.shared(workdir, bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
-    code = calibrate.trim_code([trimmed[f"bit{bit}"] for bit in range(6)], trimmed["vdig"])
-    state = {node: trimmed[f"state_{node}"] for node in calibrate.STATE_NODES}
-    state["vref"] = trimmed["vref_end"]
+    trimmed = trim.trim(workdir, bench.header(workdir, "header_trim.spice", **TRIM_CONDITIONS))
+    code, state = trimmed["code"], dict(trimmed["state"])
+    state["vref"] = trimmed["vref"]
     print(f"code = {code}")
     if kind == "line":
         print(f"vref_shift_pct = {line(code, state, workdir):.6g}")

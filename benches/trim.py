@@ -17,6 +17,8 @@ HEADER = re.compile(r"\A(\.subckt smivref_analog (?:.*\n)(?:\+.*\n)*)")
 OPEN = 1e15
 CLOSED = 1
 
+TITLE = "smivref DC trim search"
+
 # READY comes at most 5 ms after the battery crosses 2.4 V
 RAMP = "vbat vbat 0 pwl(0 0 100u {vdd})"
 RAMP_END = 6e-3
@@ -89,16 +91,23 @@ def line_level(bit):
     return f"$vdig_level * (1 - $trim{bit})" if bit == BITS - 1 else f"$vdig_level * $trim{bit}"
 
 
-def control():
-    lines = ["op",
-             "let ready_mid = v(ready)",
-             "let level = v(vdig)",
-             'set vdig_level = "$&level"',
-             "let vsg = v(vbat) - v(vg)",
-             'echo "figure vdig = $&level"',
-             'echo "figure ready_mid = $&ready_mid"',
-             'echo "figure vsg_mid = $&vsg"',
-             "alter vvg dc = $&vsg",
+def closed_loop():
+    """The operating point at mid-scale in closed loop, whose gate voltage the search then holds."""
+    return ["op",
+            "let ready_mid = v(ready)",
+            "let level = v(vdig)",
+            'set vdig_level = "$&level"',
+            "let vsg = v(vbat) - v(vg)",
+            'echo "figure vdig = $&level"',
+            'echo "figure ready_mid = $&ready_mid"',
+            'echo "figure vsg_mid = $&vsg"',
+            "if ready_mid < 0.5 * level",
+            "quit 0",
+            "end"]
+
+
+def trials():
+    lines = ["alter vvg dc = $&vsg",
              f"alter rvg = {CLOSED}",
              f"alter rout = {CLOSED}",
              "alter vhold dc = $vdig_level",
@@ -117,23 +126,30 @@ def control():
                   f"alter vd{bit} dc = $&level",
                   "end"]
     lines += [f'echo "figure bit{bit} = $trim{bit}"' for bit in range(BITS)]
+    return lines
 
-    # final code in closed loop
-    lines += [f"alter rvg = {OPEN:g}",
-              f"alter rout = {OPEN:g}",
-              "alter vhold dc = 0",
-              "alter vshort dc = 0",
-              "op",
-              "let vref_final = v(vref)",
-              "let ready_final = v(ready)",
-              "let ibat = -i(vbat)",
-              'echo "figure vref = $&vref_final"',
-              'echo "figure ready = $&ready_final"',
-              'echo "figure ibat = $&ibat"']
+
+def release():
+    return [f"alter rvg = {OPEN:g}", f"alter rout = {OPEN:g}", "alter vhold dc = 0", "alter vshort dc = 0"]
+
+
+def final():
+    """VREF, READY, supply current and state at the final code in closed loop."""
+    lines = ["op",
+             "let vref_final = v(vref)",
+             "let ready_final = v(ready)",
+             "let ibat = -i(vbat)",
+             'echo "figure vref = $&vref_final"',
+             'echo "figure ready = $&ready_final"',
+             'echo "figure ibat = $&ibat"']
     for node in STATE_NODES:
         vector = "v(vg)" if node == "vg" else f"v(xanalog.{node})"
         lines += [f"let state = {vector}", f'echo "figure state_{node} = $&state"']
     return lines
+
+
+def control():
+    return closed_loop() + trials() + release() + final()
 
 
 class ReadyLow(ValueError):
@@ -144,6 +160,8 @@ def result(found):
     """Code, VREF, state and supply current of a search from the figures that its deck printed.
 
     The deck decides each bit itself; the decisions are checked here against the register's rule."""
+    if found.get("ready_mid", 1.0) < 0.5 * found.get("vdig", 0.0):
+        raise ReadyLow(f"READY is low at mid-scale in closed loop ({found['ready_mid']:.3g} V)")
     names = ["vdig", "ready_mid", "vref", "ready", "ibat"] + [f"current{bit}" for bit in range(BITS)]
     names += [f"bit{bit}" for bit in range(BITS)] + [f"state_{node}" for node in STATE_NODES]
     missing = [name for name in names if name not in found]
@@ -156,9 +174,8 @@ def result(found):
     trials, code = search([found[f"current{bit}"] for bit in reversed(range(BITS))])
     if code != applied:
         raise ValueError(f"the deck ended at code {applied}, the register's rule on its currents gives {code}")
-    for name in ("ready_mid", "ready"):
-        if found[name] < 0.5 * found["vdig"]:
-            raise ReadyLow(f"READY is low in the trim search ({name} = {found[name]:.3g} V)")
+    if found["ready"] < 0.5 * found["vdig"]:
+        raise ReadyLow(f"READY is low at the final code in closed loop ({found['ready']:.3g} V)")
     return {"code": code, "trials": trials, "vref": found["vref"], "ibat": abs(found["ibat"]),
             "state": {node: found[f"state_{node}"] for node in STATE_NODES},
             "currents": [found[f"current{bit}"] for bit in reversed(range(BITS))]}
@@ -175,10 +192,7 @@ def ramp_control(name):
 
 
 def start(workdir, header, name):
-    """Node voltages of the part at mid-scale at the end of a battery ramp, as .nodeset lines.
-
-    At slow transistors, 4.2 V and 0 C an operating point from the general hint finds a state with READY
-    low and about 14 uA of supply current, which the part never reaches from a ramp."""
+    """Node voltages of the part at mid-scale at the end of a battery ramp, as .nodeset lines."""
     text = bench.deck("smivref at mid-scale after a battery ramp", body(RAMP), ramp_control(f"{name}.ic"), header=header)
     found = bench.simulate(name, text, workdir)
     if found["ready_end"] < 0.5 * found["vdig"]:
@@ -186,22 +200,22 @@ def start(workdir, header, name):
     return ".options itl1=400\n" + bench.nodeset(Path(workdir) / f"{name}.ic")
 
 
-def search_from(workdir, header, name, start_lines):
-    text = bench.deck("smivref DC trim search", body(start=start_lines), control(), header=header)
-    return result(bench.simulate(name, text, workdir))
-
-
 def trim(workdir, header=None, name="trim"):
     """DC trim search of the part that HEADER describes (the sign-off header when None), run in WORKDIR.
 
-    A search whose operating points have READY low is run again from the end of a battery ramp."""
-    log = Path(workdir) / f"{name}.log"
+    At slow transistors, 4.2 V and 0 C the closed-loop operating point from the general hint has READY
+    low and about 14 uA of supply current, a state that the part does not reach from a battery ramp. The
+    search then stops and is run again from the node voltages at the end of a ramp. There each held
+    operating point goes to gmin stepping, and the search takes about 5 minutes."""
+    workdir = Path(workdir)
+    log = workdir / f"{name}.log"
     try:
         try:
-            return search_from(workdir, header, name, hint())
+            return result(bench.simulate(name, bench.deck(TITLE, body(), control(), header=header), workdir))
         except ReadyLow:
             log.rename(log.with_name(f"{name}_general_hint.log"))
-        return search_from(workdir, header, name, start(workdir, header, f"{name}_ramp"))
+        hint_lines = start(workdir, header, f"{name}_ramp")
+        return result(bench.simulate(name, bench.deck(TITLE, body(start=hint_lines), control(), header=header), workdir))
     except ValueError as error:
         raise RuntimeError(f"{name}: {error}, see {log}") from None
 

@@ -142,7 +142,7 @@ def test_nodeset_reads_the_node_voltages_that_wrnodev_writes(tmp_path):
     path = tmp_path / "operating_point.ic"
     path.write_text("* Intermediate Transient Solution\n* Recorded at simulation time: 0\n"
                     ".ic v(vbat) = 3\n.ic v(xchip.xanalog.vg) = 1.7750012\n.ic v(vref) = -2.5e-3\n")
-    assert calibrate.nodeset(path) == (".nodeset v(vbat)=3\n.nodeset v(xchip.xanalog.vg)=1.7750012\n"
+    assert bench.nodeset(path) == (".nodeset v(vbat)=3\n.nodeset v(xchip.xanalog.vg)=1.7750012\n"
                                        ".nodeset v(vref)=-0.0025\n")
 
 
@@ -150,12 +150,12 @@ def test_nodeset_fails_on_a_garbled_line_or_an_empty_file(tmp_path):
     path = tmp_path / "operating_point.ic"
     path.write_text(".ic v(vbat) = 3\n.ic v(vg) 1.77\n")
     with pytest.raises(ValueError):
-        calibrate.nodeset(path)
+        bench.nodeset(path)
     path.write_text("* Recorded at simulation time: 0\n")
     with pytest.raises(ValueError):
-        calibrate.nodeset(path)
+        bench.nodeset(path)
     with pytest.raises(OSError):
-        calibrate.nodeset(tmp_path / "missing.ic")
+        bench.nodeset(tmp_path / "missing.ic")
 
 
 def test_ready_at_start_is_read_from_the_figures_of_a_log(tmp_path):
@@ -180,3 +180,80 @@ def test_a_run_whose_ready_stayed_low_keeps_its_vref_and_no_calibration(tmp_path
     assert calibrate.uncalibrated(log) is None
     log.write_text("figure ready_start = 0\nfigure t_done = \nfigure vdig = 1.8\n")
     assert calibrate.uncalibrated(log) is None
+
+
+def phase(dec, ready=1e-6):
+    return {"start": 0.0, "ready": ready, "dec": dec, "settled": 1e-7, "held": 1e-6, "extra": 0}
+
+
+def test_a_decision_against_the_sign_of_out_minus_cref_is_a_miss():
+    # DEC high means OUT above CREF
+    assert calibrate.decision_misses([phase(True), phase(False)], [0.3, -0.02]) == (0, 2)
+    assert calibrate.decision_misses([phase(False), phase(True)], [0.3, -0.02]) == (2, 2)
+    assert calibrate.decision_misses([phase(True), phase(True)], [0.3, -0.02]) == (1, 2)
+    assert calibrate.decision_misses([phase(True), phase(True)], [-0.02, 0.3]) == (1, 2)
+
+
+def test_a_difference_inside_the_budget_is_not_judged_by_its_sign():
+    assert calibrate.decision_misses([phase(False), phase(True)], [5e-3, -5e-3]) == (0, 2)
+    assert calibrate.decision_misses([phase(False), phase(True)], [7e-3, -7e-3]) == (2, 2)
+    assert calibrate.decision_misses([phase(False)], [2.5e-3], budget=2e-3) == (1, 1)
+
+
+def test_a_clock_phase_without_a_decision_is_no_strobe():
+    assert calibrate.decision_misses([phase(None, ready=None), phase(True)], [-0.5, 0.1]) == (0, 1)
+
+
+def test_decision_misses_rejects_unequal_lists():
+    with pytest.raises(ValueError):
+        calibrate.decision_misses([phase(True)], [0.1, 0.2])
+
+
+def strobe_file(path, decisions):
+    """CLK, DEC, RDY, OUT and CREF of a run: one CLK high phase before and one after the strobes, each strobe
+    with OUT - CREF and DEC as given, DEC settled 250 ns before RDY."""
+    period, rows = 30e-6, []
+    for index, decision in enumerate([None, *decisions, None]):
+        start = (index + 1) * period
+        difference, dec = decision or (0.0, False)
+        rdy, dec = (1.8, 1.8 * dec) if decision else (0.0, 0.0)
+        rows += [(start - 1e-6, 0, 0, 0, difference), (start, 1.8, 0, 0, difference),
+                 (start + 0.3e-6, 1.8, dec, 0, 0), (start + 0.5e-6, 1.8, dec, rdy, 0),
+                 (start + 15e-6, 1.8, dec, rdy, 0), (start + 15.02e-6, 0, 0, 0, 0)]
+    path.write_text("".join(" ".join(f"{moment:.9g} {value:.9g}" for value in (clk, dec, rdy, 1.5 + out, 1.5)) + "\n"
+                            for moment, clk, dec, rdy, out in rows))
+
+
+def test_strobe_figures_read_the_waveforms(tmp_path):
+    path = tmp_path / "calibration_strobes"
+    right = [(0.3, True), (-0.2, False), (0.05, True), (-0.01, False), (0.004, False), (-0.002, True)]
+    strobe_file(path, right)
+    found = calibrate.strobe_figures(path)
+    assert found["decision_misses"] == 0
+    assert found["strobes"] == 6
+    assert found["handshake_ns"] == pytest.approx(250, abs=1)
+    wrong = list(right)
+    wrong[1] = (-0.2, True)
+    strobe_file(path, wrong)
+    assert calibrate.strobe_figures(path)["decision_misses"] == 1
+
+
+def test_strobe_figures_fail_on_a_missing_decision_or_a_garbled_file(tmp_path):
+    path = tmp_path / "calibration_strobes"
+    strobe_file(path, [(0.3, True)] * 5)
+    with pytest.raises(ValueError, match="5 decisions"):
+        calibrate.strobe_figures(path)
+    path.write_text("0 1.8 0 0 0 0 0 1.5\n")
+    with pytest.raises(ValueError):
+        calibrate.strobe_figures(path)
+    with pytest.raises(OSError):
+        calibrate.strobe_figures(tmp_path / "missing")
+
+
+def test_chip_hint_names_the_analog_top_inside_the_chip():
+    text = (".options itl1=400\n.nodeset v(vbat)=3\n.nodeset v(vg)=1.78\n.nodeset v(vgr)=1.78\n"
+            ".nodeset v(xanalog.xres.n4)=0.9\n.nodeset v(vgheld)=1.78\n")
+    assert calibrate.chip_hint(text) == (".nodeset v(xchip.xanalog.vg)=1.78\n.nodeset v(xchip.xanalog.vgr)=1.78\n"
+                                         ".nodeset v(xchip.xanalog.xres.n4)=0.9\n")
+    with pytest.raises(ValueError):
+        calibrate.chip_hint(".nodeset v(vbat)=3\n")

@@ -134,20 +134,6 @@ def test_crossings_need_matching_lists():
     assert handshake.crossings([0, 1, 2], [0, 1, 0], 0.5) == [(0.5, 1), (1.5, -1)]
 
 
-def test_calibrate_reads_its_own_waveform_file(tmp_path):
-    import calibrate
-    times, clk = square([100 * NS, 1100 * NS], 2000 * NS)
-    _, dec = square([150 * NS, 1105 * NS], 2000 * NS)
-    _, rdy = square([250 * NS, 1106 * NS], 2000 * NS)
-    path = tmp_path / "calibration_handshake"
-    path.write_text("".join(f" {t:.6e} {c:.3f} {t:.6e} {d:.3f} {t:.6e} {r:.3f}\n"
-                            for t, c, d, r in zip(times, clk, dec, rdy)))
-    assert calibrate.handshake_margin(path) == pytest.approx(100, abs=1.5)
-    path.write_text(" 0 0 0 0\n")
-    with pytest.raises(ValueError):
-        calibrate.handshake_margin(path)
-
-
 def test_decision_sequence_is_checked_against_the_plan():
     import decision_post
     plan = (100e-6, -100e-6, 6e-3, -6e-3)

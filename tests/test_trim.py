@@ -95,7 +95,7 @@ def test_result_rejects_missing_or_garbled_figures():
         trim.result(found)
 
 
-def test_result_rejects_ready_low():
+def test_result_rejects_ready_low_in_closed_loop():
     with pytest.raises(ValueError, match="READY"):
         trim.result(figures(currents_for(20.3), 20, ready=0.0))
 
@@ -105,3 +105,12 @@ def test_analog_top_gets_the_held_nodes_as_ports():
     assert text.startswith(".subckt smivref_analog_trim ")
     assert text.split("\n\n")[0].endswith("RDY_D\n+ VG OUT VGR")
     assert text.rstrip().endswith(".ends smivref_analog_trim")
+
+
+def test_result_of_a_search_stopped_at_a_closed_loop_with_ready_low():
+    with pytest.raises(trim.ReadyLow, match="mid-scale"):
+        trim.result({"vdig": 1.98, "ready_mid": 0.0004, "vsg_mid": 1.03})
+    found = figures(currents_for(20.3), 20)
+    found["ready"] = 0.0
+    with pytest.raises(trim.ReadyLow, match="final code"):
+        trim.result(found)

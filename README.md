@@ -71,7 +71,7 @@ listed in `signoff/pending` with their reasons.
 | `make test` | what CI runs: the build, the unit tests of the measurement code, and `signoff run signoff/smivref.toml` |
 | `make plots` | redraws the datasheet curves in `doc/` from the typical-corner runs of the last `make test` |
 
-Command benches that simulate the same deck run it once and share its figures through `build/shared`. The typical corner's samples share the mismatch-free calibration that they are compared with, and the start-up, line and tempco benches share with the calibrate bench the calibration that they start from. A shared run is found by a digest of its deck and of every file that the deck reads, so a changed netlist, header or logic image runs the deck again. `make clean` removes the shared runs.
+Benches share no results. Where a bench needs only the trimmed code or VREF of a part, it runs a DC trim search of that part in its own command (`benches/trim.py`): the analog top in its calibration state with VG held at its closed-loop value and OUT held at VGR, one operating point a bit decided by the sign of the OTA output current as the register decides, and VREF read in closed loop at the final code. It takes about 10 s on one core. The calibration transient runs only where the calibration itself is judged, in the calibrate and startup benches.
 
 ## Files
 
