@@ -8,9 +8,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
 import trim
 
-# parameters of powerup.spice, and the end of the run
+# parameters of powerup.spice, and the end of the run. on the slow ramp VBAT passes READY's supply trip
+# at about 15.4 ms, so its clock starts at 14 ms with START pending; every train is counted so that its
+# breakpoints end soon after DONE
 CASES = {
-    "slow_ramp": ({"tramp": "20m", "tclkon": "12m", "clocks": 400}, 23e-3),
+    "slow_ramp": ({"tramp": "20m", "tclkon": "14m", "clocks": 170}, 20e-3),
     "start_on_ready": ({"start_on_ready": 1, "clocks": 120}, 7e-3),
     "reset_held": ({"rst_on": 0, "clocks": 20}, 6e-3),
     "no_vdig": ({"vdig_on": 0}, 6e-3),

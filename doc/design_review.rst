@@ -292,3 +292,23 @@ Findings on the first landed circuit
      - serious
      - A capture latch that sets only while the other latch output is still above its inverter fixed this case and fast_hot sample 16 (478 uV, both latches set), but ended slow_cold sample 3 at 1479 uV in the whole run, so it was withdrawn. Not fixed.
      - Open, see the note on the capture on the common droop
+   * - Benches shared results through a cache
+     - The typical samples read the mismatch-free calibration from a run under ``build/shared``, found by a digest of the deck and guarded by a lock, and the startup, line and tempco benches read their reference or trim code from the calibrate bench's runs.
+     - serious
+     - Each bench simulates what it needs in its own command. A DC trim search of the analog top (VG held at its closed-loop value, OUT held at VGR, one operating point a bit decided as the register decides, VREF read in closed loop at the final code) gives the trimmed code and VREF in about 10 s, with the code of the transient calibration and VREF within 10 uV of it at typical, slow_cold and fast_hot. A sample's starting point is an operating point of the mismatch-free part in the sample's own command.
+     - ``vref_error_trimmed``, ``startup_time``, ``line_regulation``, ``tempco``, ``tests/test_trim.py``
+   * - A wrong decision passed CI when the search still ended inside the residual row
+     - fast_hot sample 16, 478 uV after a wrong bit-2 decision.
+     - serious
+     - The calibrate bench reads OUT minus CREF just before each strobe and DEC at RDY, and counts every decision against the sign of that difference beyond 6 mV, the 100 uV threshold budget times the integration gain. A calibration with other than six decisions fails the run.
+     - ``decision_misses`` at every corner and sample, ``tests/test_calibrate.py``
+   * - The calibrate bench gave no value at slow transistors, 4.2 V and 0 C
+     - slow_cold_4v2 of the crossings. The operating point from the general hint had READY low and VREF at 2.69 V, and READY rose after the bench's last clock. The trim search's closed loop found VREF at 0.79 V and 14.4 uA there.
+     - moderate
+     - Both start again from the node voltages at the end of a 6 ms battery ramp of the analog top at mid-scale when READY is low at their operating point. The calibration then ends at code 32 with 70 uV, and the trim search at code 32 with the same VREF, 1.2328 V.
+     - The crossings, see the note on the start from a battery ramp
+   * - A command bench ran its four power-up cases one after another and hit signoff's time-out
+     - Typical. The slow ramp took 20 minutes and START on READY 9 minutes, and the run was stopped at 30 minutes during the reset case.
+     - serious
+     - Each case is its own bench, judged against a DC trim search of the corner in its own command. Clock trains are counted so that they end soon after DONE, the slow ramp's clock starts at 14 ms, shortly before VBAT passes READY's supply trip, and each run ends 2.5 to 4.3 ms after DONE.
+     - ``powerup_slow_ramp``, ``powerup_start_on_ready``, ``powerup_reset_held``, ``powerup_no_vdig``
