@@ -10,9 +10,10 @@ import trim
 
 # parameters of powerup.spice, and the end of the run. on the slow ramp VBAT passes READY's supply trip
 # at about 15.4 ms, so its clock starts at 14 ms with START pending; every train is counted so that its
-# breakpoints end soon after DONE
+# breakpoints end soon after DONE. the slow ramp runs 3 ms past the end of the ramp, because at its end
+# VREF was still 0.7 mV above the trimmed part
 CASES = {
-    "slow_ramp": ({"tramp": "20m", "tclkon": "14m", "clocks": 170}, 20e-3),
+    "slow_ramp": ({"tramp": "20m", "tclkon": "14m", "clocks": 170}, 23e-3),
     "start_on_ready": ({"start_on_ready": 1, "clocks": 120}, 7e-3),
     "reset_held": ({"rst_on": 0, "clocks": 20}, 6e-3),
     "no_vdig": ({"vdig_on": 0}, 6e-3),

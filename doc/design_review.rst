@@ -310,5 +310,5 @@ Findings on the first landed circuit
    * - A command bench ran its four power-up cases one after another and hit signoff's time-out
      - Typical. The slow ramp took 20 minutes and START on READY 9 minutes, and the run was stopped at 30 minutes during the reset case.
      - serious
-     - Each case is its own bench, judged against a DC trim search of the corner in its own command. Clock trains are counted so that they end soon after DONE, the slow ramp's clock starts at 14 ms, shortly before VBAT passes READY's supply trip, and each run ends 2.5 to 4.3 ms after DONE.
+     - Each case is its own bench, judged against a DC trim search of the corner in its own command. Clock trains are counted so that they end soon after DONE, the slow ramp's clock starts at 14 ms, shortly before VBAT passes READY's supply trip, and its run ends 3 ms after the ramp. The slow ramp takes 290 s on one core, START on READY 324 s.
      - ``powerup_slow_ramp``, ``powerup_start_on_ready``, ``powerup_reset_held``, ``powerup_no_vdig``

@@ -49,6 +49,8 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 | Line, 2.4 to 4.2 V, at 0 and 70 C | at most 1% | 0.093% | 0.105% | not rerun | line | met (earlier run) |
 | Box tempco, 0 to 70 C, 3.0 V, trimmed | at most 100 ppm/C | 20.3 ppm/C | 24.0 ppm/C | 16.6 ppm/C | tempco | met (earlier run) |
 | Loop phase margin, VREF on 2 pF | at least 60 deg | 88.8 deg | 88.3 deg | 89.2 deg | loop | met |
+| Decision misses in the calibration, OUT minus CREF beyond 6 mV, 16 samples | 0 | 0 (nominal, samples 1 and 2) | | 1 at sample 16 (other samples not run) | calibrate | not met at fast_hot |
+| VREF after power-up cases (slow ramp, START on READY, reset held, no VDIG) against the trimmed part | within 1% | 0.000% each | | | powerup_* | met |
 | Wrong decisions at +-100 uV, two step limits, 16 samples | 0 | 0 | 0 | 0 | decision | met (earlier run) |
 | Comparator handshake margin | at least 20 ns | 111 ns | 164 ns | 77 ns | decision | met |
 | Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met (earlier run) |
