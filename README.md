@@ -52,7 +52,7 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 | Wrong decisions over the residuals of +-6 mV parts and at +-100 uV, two step limits, 16 samples | 0 | 0 (mismatch-free) | 0 | 0 | decision | met at slow_cold and fast_hot, typical samples not rerun |
 | Comparator handshake margin | at least 20 ns | 110 ns | 164 ns | 76 ns | decision | met |
 | Latch inputs inside VSS and VBAT, 16 samples | at least 0.2 V | 0.65 V (mismatch-free) | 0.53 V | 0.52 V | decision | met at slow_cold and fast_hot, typical samples not rerun |
-| Capture delay over the latch's resolution, 16 samples | at least 3 | 7.2 (mismatch-free) | 9.2 | 5.1 | decision | met at slow_cold and fast_hot, typical samples not rerun |
+| Capture delay over the latch's resolution, 16 samples | at least 3 | 7.2 (mismatch-free) | 9.2 | 5.0 | decision | met at slow_cold and fast_hot, typical samples not rerun |
 | Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met (earlier run) |
 | Largest DAC step, 16 samples | at most 250 uV | up to 228 uV over the three corners | | | dac | met (earlier run) |
 | Output noise, 0.1 to 10 Hz, estimate | goal 20 uV rms | 424 uV rms | | | noise | goal not met (earlier run) |
