@@ -52,7 +52,7 @@ The figures below come from `signoff sim` runs of the benches in `signoff/smivre
 | Wrong decisions over the residuals of +-6 mV parts and at +-100 uV, two step limits, 16 samples | 0 | 0 (mismatch-free) | 0 | 0 | decision | met at slow_cold and fast_hot, typical samples not rerun |
 | Comparator handshake margin | at least 20 ns | 110 ns | 164 ns | 76 ns | decision | met |
 | Latch inputs inside VSS and VBAT, 16 samples | at least 0.2 V | 0.65 V (mismatch-free) | 0.53 V | 0.52 V | decision | met at slow_cold and fast_hot, typical samples not rerun |
-| Capture delay over the latch's resolution, 16 samples | at least 3 | 7.2 (mismatch-free) | 9.2 | 5.1 | decision | met at slow_cold and fast_hot, typical samples not rerun |
+| Capture delay over the latch's resolution, 16 samples | at least 3 | 7.2 (mismatch-free) | 9.2 | 5.0 | decision | met at slow_cold and fast_hot, typical samples not rerun |
 | Decision misses in the calibration, OUT minus CREF beyond 6 mV, 16 samples | 0 | 0 (nominal, samples 1 and 2) | | 1 at sample 16 (other samples not run) | calibrate | not met at fast_hot |
 | VREF after power-up cases (slow ramp, START on READY, reset held, no VDIG) against the trimmed part | within 1% | 0.000% each | | | powerup_* | met |
 | Decision noise, 4 sigma, estimate from .noise | at most 275 uV | 244 uV | 253 uV | 230 uV | decision_noise | met (earlier run) |
