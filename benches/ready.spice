@@ -21,6 +21,7 @@ meas tran t_battery when v(vbat)=2.4 rise=1
 meas tran t_ready when v(xanalog.ready)=$&vready rise=1
 meas tran vref_ready find v(vref) at=$&t_ready
 meas tran vref_end find v(vref) at=6m
+meas tran vref_peak max v(vref) from=$&t_battery to=6m
 meas tran idac_ready find @m.xanalog.xota.xdac.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&t_ready
 meas tran idac_end find @m.xanalog.xota.xdac.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id] at=6m
 let ready_ms = 1e3 * (t_ready - t_battery)
@@ -31,6 +32,7 @@ set vref_end_long = $&vref_end
 let dac_pct = 100 * abs(idac_ready / idac_end - 1)
 set dac_long = $&dac_pct
 set idac_end_long = $&idac_end
+set peak_long = $&vref_peak
 
 * the short steps only until 1 ms after READY of the long ones, against the same VREF at 6 ms;
 * a READY later than that fails the measure and voids the run
@@ -45,6 +47,7 @@ meas tran t_battery when v(vbat)=2.4 rise=1
 meas tran t_ready when v(xanalog.ready)=$&vready rise=1
 meas tran vref_ready find v(vref) at=$&t_ready
 meas tran idac_ready find @m.xanalog.xota.xdac.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&t_ready
+meas tran vref_peak max v(vref) from=$&t_battery to=$tshort
 let ready_short = 1e3 * (t_ready - t_battery)
 let settled_short = 100 * abs(vref_ready / $vref_end_long - 1)
 let dac_short = 100 * abs(idac_ready / $idac_end_long - 1)
@@ -57,5 +60,7 @@ echo "ready_step_ms = $&ready_step_ms"
 let dac_ready_pct = max($dac_long, dac_short)
 echo "vref_ready_pct = $&vref_ready_pct"
 echo "dac_ready_pct = $&dac_ready_pct"
+let vref_peak_v = max($peak_long, vref_peak)
+echo "vref_peak_v = $&vref_peak_v"
 .endc
 .end
