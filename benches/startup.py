@@ -1,7 +1,8 @@
-"""Start-up from a battery ramp, judged against a calibration of the same corner."""
+"""Start-up from a battery ramp with the calibration on READY, for the part and for a sample far from mid-scale."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -10,6 +11,13 @@ import calibrate
 
 END = 21e-3
 BATTERY_MIN = 2.4
+MID_SCALE = 32
+
+# mismatch sample 63: its OTA inputs sat 4.08 mV apart at mid-scale, the most of seeds 1 to 73 in an operating
+# point scan of the calibrate deck at typical
+FAR_SEED = 63
+
+SIGNALS = ("v(vbat)", "v(vref)", "v(ready)", "v(done)")
 
 
 def crossing(times, values, level):
@@ -36,40 +44,83 @@ def settle_time(times, values, reference, tolerance=0.01):
     return max(outside, default=times[0])
 
 
-def control():
-    return ["save v(vbat) v(vref) v(ready) v(done) v(vdig)",
-            f"tran 2u {END} 0 20u uic",
-            "wrdata startup.txt v(vbat) v(vref) v(ready) v(done)",
-            "let vdig_level = mean(v(vdig))",
-            'echo "figure vdig = $&vdig_level"']
+def offset_uv(va, vb):
+    """Residual offset between the OTA inputs in uV, as a magnitude."""
+    return 1e6 * abs(vb - va)
 
 
-def main():
-    workdir = Path(os.environ["SIGNOFF_DIR"])
+def control(name):
+    nodes = " ".join(SIGNALS)
+    trims = " ".join(f"v(trim{bit})" for bit in range(6))
+    lines = [f"save {nodes} v(vdig) v(xchip.xanalog.a) v(xchip.xanalog.b) {trims}",
+             f"tran 2u {END} 0 20u uic",
+             f"wrdata {name}.txt {nodes}",
+             "let vdig_level = mean(v(vdig))",
+             'echo "figure vdig = $&vdig_level"',
+             f"meas tran va find v(xchip.xanalog.a) at={END}",
+             f"meas tran vb find v(xchip.xanalog.b) at={END}",
+             'echo "figure va = $&va"',
+             'echo "figure vb = $&vb"']
+    for bit in range(6):
+        lines += [f"meas tran bit{bit} find v(trim{bit}) at={END}", f'echo "figure bit{bit} = $&bit{bit}"']
+    return lines
 
-    # the reference is the calibration that the calibrate bench runs at this corner. when another run
-    # is simulating it, the ramp runs here first.
-    reference = calibrate.shared(workdir, wait=False)
 
+def ramp(name, workdir, header=None):
+    """One battery ramp with the calibration on READY: its figures and its waveforms."""
     body = bench.fixture("smivref_chip.spice") + bench.fixture("startup_ramp.spice")
-    vdig = bench.simulate("startup", bench.deck("smivref start-up from a battery ramp", body, control()),
-                          workdir)["vdig"]
-    reference = (reference or calibrate.shared(workdir))["vref_end"]
-    times, (vbat, vref, ready, done) = bench.read_wrdata(workdir / "startup.txt", 4)
+    found = bench.simulate(name, bench.deck(f"smivref start-up from a battery ramp, {name}", body, control(name),
+                                            header=header), workdir)
+    times, signals = bench.read_wrdata(Path(workdir) / f"{name}.txt", len(SIGNALS))
+    return found, times, signals
 
+
+def judge(name, found, times, signals, reference):
+    """Figures of one ramp run against the trimmed VREF of the same part; a run without READY or DONE fails."""
+    vbat, vref, ready, done = signals
+    vdig = found["vdig"]
     t_battery = crossing(times, vbat, BATTERY_MIN)
     t_ready = crossing(times, ready, vdig / 2)
     t_done = crossing(times, done, vdig / 2)
     if t_battery is None:
-        raise RuntimeError(f"VBAT never reached {BATTERY_MIN} V")
+        raise RuntimeError(f"{name}: VBAT never reached {BATTERY_MIN} V")
     if t_ready is None or t_done is None:
-        raise RuntimeError(f"READY or DONE never rose (READY at {t_ready}, DONE at {t_done})")
+        raise RuntimeError(f"{name}: READY or DONE never rose (READY at {t_ready}, DONE at {t_done})")
+    if t_done < t_ready:
+        raise RuntimeError(f"{name}: DONE rose at {t_done} s, before READY at {t_ready} s")
+    code = calibrate.trim_code([found[f"bit{bit}"] for bit in range(6)], vdig)
+    return {"vref_reference": reference,
+            "vref_final": vref[-1],
+            "ready_ms": 1e3 * (t_ready - t_battery),
+            "done_ms": 1e3 * t_done,
+            "settle_ms": 1e3 * settle_time(times, vref, reference),
+            "offset_uv": offset_uv(found["va"], found["vb"]),
+            "code": code,
+            "code_distance": abs(code - MID_SCALE)}
 
-    print(f"vref_reference = {reference:.6g}")
-    print(f"vref_final = {vref[-1]:.6g}")
-    print(f"ready_ms = {1e3 * (t_ready - t_battery):.6g}")
-    print(f"done_ms = {1e3 * t_done:.6g}")
-    print(f"settle_ms = {1e3 * settle_time(times, vref, reference):.6g}")
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    # the sample's runs keep a folder of their own, so that its calibration does not share the part's file names
+    far_dir = workdir / "far"
+    far_dir.mkdir(exist_ok=True)
+    far_header = bench.header(far_dir, "header_far.spice", mismatch=1, seed=FAR_SEED)
+
+    # the two ramps run side by side, then the two calibrations that they are judged against
+    with ThreadPoolExecutor(2) as pool:
+        part = pool.submit(ramp, "startup", workdir)
+        far = pool.submit(ramp, "startup_far", far_dir, far_header)
+        part, far = part.result(), far.result()
+        reference = pool.submit(calibrate.shared, workdir)
+        far_reference = pool.submit(calibrate.shared, far_dir, far_header)
+        reference, far_reference = reference.result()["vref_end"], far_reference.result()["vref_end"]
+
+    figures = judge("startup", *part, reference)
+    for key in ("vref_reference", "vref_final", "ready_ms", "done_ms", "settle_ms", "code"):
+        print(f"{key} = {figures[key]:.6g}")
+    figures = judge("startup_far", *far, far_reference)
+    for key in ("vref_reference", "vref_final", "ready_ms", "settle_ms", "offset_uv", "code", "code_distance"):
+        print(f"far_{key} = {figures[key]:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,12 @@
-* smivref start-up testbench: battery ramp from 0 V, START before READY, CLK from 3.8 ms until DONE
-.param tclk=30.517578u tramp=100u tclkon=3.8m tstart=4m clocks=70
+* smivref start-up testbench: battery ramp from 0 V, START before READY, CLK from the ramp until DONE
+.param tclk=30.517578u tramp=100u tclkon=20u tstart=30u clocks=200
 
 vbat vbat 0 pwl(0 0 {tramp} {vdd})
 vdig vdig 0 {vdig}
 
-* host: the clock runs until DONE; a counted train leaves no breakpoints once it is over, and 70 clocks
-* reach 5.9 ms, past DONE of a part whose READY comes at the 5 ms that the specification allows
+* host: the clock runs from the end of the reset until DONE, so calibration begins on the first clock
+* that sees READY; a counted train leaves no breakpoints once it is over, and 200 clocks reach 6.1 ms,
+* past DONE of a part whose READY comes at the 5 ms that the specification allows
 vclkraw clkraw 0 pulse(0 {vdig} {tclkon} 20n 20n {tclk/2-20n} {tclk} {clocks})
 bclk clkgate 0 v = v(done) < {vdig/2} ? v(clkraw) : 0
 rclk clkgate clk 1k
