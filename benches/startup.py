@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench
 import calibrate
+import trim
 
 END = 21e-3
 BATTERY_MIN = 2.4
@@ -106,19 +107,19 @@ def main():
     far_dir.mkdir(exist_ok=True)
     far_header = bench.header(far_dir, "header_far.spice", mismatch=1, seed=FAR_SEED)
 
-    # the two ramps run side by side, then the two calibrations that they are judged against
+    # the trim searches that the ramps are judged against, then the two ramps, side by side
     with ThreadPoolExecutor(2) as pool:
-        part = pool.submit(ramp, "startup", workdir)
-        far = pool.submit(ramp, "startup_far", far_dir, far_header)
-        part, far = part.result(), far.result()
-        reference = pool.submit(calibrate.shared, workdir)
-        far_reference = pool.submit(calibrate.shared, far_dir, far_header)
-        reference, far_reference = reference.result()["vref_end"], far_reference.result()["vref_end"]
+        searches = pool.submit(trim.trim, workdir), pool.submit(trim.trim, far_dir, far_header)
+        searched, far_searched = (search.result() for search in searches)
+        ramps = pool.submit(ramp, "startup", workdir), pool.submit(ramp, "startup_far", far_dir, far_header)
+        part, far = (run.result() for run in ramps)
 
-    figures = judge("startup", *part, reference)
+    print(f"trim_code = {searched['code']}")
+    print(f"far_trim_code = {far_searched['code']}")
+    figures = judge("startup", *part, searched["vref"])
     for key in ("vref_reference", "vref_final", "ready_ms", "done_ms", "settle_ms", "code"):
         print(f"{key} = {figures[key]:.6g}")
-    figures = judge("startup_far", *far, far_reference)
+    figures = judge("startup_far", *far, far_searched["vref"])
     for key in ("vref_reference", "vref_final", "ready_ms", "settle_ms", "offset_uv", "code", "code_distance"):
         print(f"far_{key} = {figures[key]:.6g}")
 
