@@ -50,6 +50,13 @@ def offset_uv(va, vb):
     return 1e6 * abs(vb - va)
 
 
+def distance(code):
+    """Distance of a trim code from mid-scale, in codes."""
+    if not 0 <= code < 2 * MID_SCALE or code != int(code):
+        raise ValueError(f"{code} is not a 6-bit code")
+    return abs(int(code) - MID_SCALE)
+
+
 def control(name):
     nodes = " ".join(SIGNALS)
     trims = " ".join(f"v(trim{bit})" for bit in range(6))
@@ -96,8 +103,7 @@ def judge(name, found, times, signals, reference):
             "done_ms": 1e3 * t_done,
             "settle_ms": 1e3 * settle_time(times, vref, reference),
             "offset_uv": offset_uv(found["va"], found["vb"]),
-            "code": code,
-            "code_distance": abs(code - MID_SCALE)}
+            "code": code}
 
 
 def main():
@@ -120,8 +126,10 @@ def main():
     for key in ("vref_reference", "vref_final", "ready_ms", "done_ms", "settle_ms", "code"):
         print(f"{key} = {figures[key]:.6g}")
     figures = judge("startup_far", *far, far_searched["vref"])
-    for key in ("vref_reference", "vref_final", "ready_ms", "settle_ms", "offset_uv", "code", "code_distance"):
+    for key in ("vref_reference", "vref_final", "ready_ms", "settle_ms", "offset_uv", "code"):
         print(f"far_{key} = {figures[key]:.6g}")
+    # the sample is far from mid-scale by its trim search, whatever its calibration decided
+    print(f"far_code_distance = {distance(far_searched['code'])}")
 
 
 if __name__ == "__main__":

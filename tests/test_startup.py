@@ -101,10 +101,19 @@ def test_judge_gives_the_times_of_a_known_ramp():
     assert figures["offset_uv"] == pytest.approx(100.0)
 
 
-def test_judge_reads_the_code_distance_on_both_sides_of_mid_scale():
-    assert startup.judge("run", *ramp_run(code=10), 1.23)["code_distance"] == 22
-    assert startup.judge("run", *ramp_run(code=54), 1.23)["code_distance"] == 22
-    assert startup.judge("run", *ramp_run(code=33), 1.23)["code"] == 33
+def test_judge_reads_the_code_of_the_trim_lines():
+    assert startup.judge("run", *ramp_run(code=10), 1.23)["code"] == 10
+    assert startup.judge("run", *ramp_run(code=54), 1.23)["code"] == 54
+
+
+def test_distance_from_mid_scale_on_both_sides():
+    assert startup.distance(10) == 22
+    assert startup.distance(54) == 22
+    assert startup.distance(32) == 0
+    with pytest.raises(ValueError):
+        startup.distance(64)
+    with pytest.raises(ValueError):
+        startup.distance(-1)
 
 
 def test_judge_fails_a_run_without_ready_or_done():
