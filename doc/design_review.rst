@@ -292,3 +292,18 @@ Findings on the first landed circuit
      - serious
      - A capture latch that sets only while the other latch output is still above its inverter fixed this case and fast_hot sample 16 (478 uV, both latches set), but ended slow_cold sample 3 at 1479 uV in the whole run, so it was withdrawn. Not fixed.
      - Open, see the note on the capture on the common droop
+   * - The core overshot into its high-current state after the battery ramp
+     - fast_hot, ready bench. The injector, a copy of the start-up bias that grows with VBAT, moved VG 256 mV past its running level before the sense copy saw the core start, VREF peaked at 2.40 V, and at READY (1.66 ms) the DAC reference was still 2.3% high, 3.0% at fast_hot_2v4 and 1.3% at fast_slow_passives.
+     - serious
+     - RESULT_ROW_OVERSHOOT
+     - ``ready_dac``, ``ready_peak``, see the note on the start-up overshoot
+   * - No run judged a calibration on READY far from mid-scale
+     - startup bench. It ran the mismatch-free part, which ends near code 32, and started the clock 3.8 ms after the ramp, so a DAC step still settling at READY changed almost nothing.
+     - serious
+     - RESULT_ROW_FAR
+     - ``startup_far_time``, ``startup_far_offset``, ``startup_far_code``, see the note on the far sample of the start-up run
+   * - The supply bench gave no value at slow transistors, 4.2 V and 0 C
+     - slow_cold_4v2 of the crossings. The operating point search ended with VREF at 2.69 V and READY low, so READY was low before the slow fall and both trips read 0 V.
+     - moderate
+     - RESULT_ROW_SUPPLY
+     - ``supply_trip_rise``, ``supply_trip_fall`` and the crossings, see the note on the supply bench from a battery ramp
