@@ -335,15 +335,15 @@ Findings on the first landed circuit
    * - The core overshot into its high-current state after the battery ramp
      - fast_hot, ready bench. The injector, a copy of the start-up bias that grows with VBAT, moved VG 256 mV past its running level before the sense copy saw the core start, VREF peaked at 2.40 V, and at READY (1.66 ms) the DAC reference was still 2.3% high, 3.0% at fast_hot_2v4 and 1.3% at fast_slow_passives.
      - serious
-     - RESULT_ROW_OVERSHOOT
+     - A rate limiter lets the injector move VG only while VG leads a copy of the mirror's own stack by less than about 50 mV. Ready bench on the schematic (2026-12-24): DAC reference at READY 0.34, 0.03 and 0.10% from its settled value at typical, slow_cold and fast_hot, peak VREF 1.57, 1.38 and 1.31 V, READY 2.83, 4.09 and 2.19 ms.
      - ``ready_dac``, ``ready_peak``, see the note on the start-up overshoot
    * - No run judged a calibration on READY far from mid-scale
      - startup bench. It ran the mismatch-free part, which ends near code 32, and started the clock 3.8 ms after the ramp, so a DAC step still settling at READY changed almost nothing.
      - serious
-     - RESULT_ROW_FAR
+     - The startup bench runs a second ramp of one fixed mismatch sample (seed 63, 18 to 19 codes from mid-scale), with CLK from the ramp so that the calibration begins on READY, judged against its own trim search. With the delayed capture it ended 79 uV from zero at slow_cold and 167 uV at fast_hot (2026-12-24).
      - ``startup_far_time``, ``startup_far_offset``, ``startup_far_code``, see the note on the far sample of the start-up run
    * - The supply bench gave no value at slow transistors, 4.2 V and 0 C
      - slow_cold_4v2 of the crossings. The operating point search ended with VREF at 2.69 V and READY low, so READY was low before the slow fall and both trips read 0 V.
      - moderate
-     - RESULT_ROW_SUPPLY
+     - The supply bench starts from a 100 us battery ramp from an all-zero state and holds the supply before the slow fall; READY falls at 2.302 V and rises at 2.332 V at slow_cold_4v2.
      - ``supply_trip_rise``, ``supply_trip_fall`` and the crossings, see the note on the supply bench from a battery ramp

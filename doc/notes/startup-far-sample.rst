@@ -81,3 +81,32 @@ At both corners the DAC reference was settled at READY (within 0.1% of its value
 These are the comparator's decisions on a large input, the capture on the common droop of the latch outputs that the pending list names, and not the start-up: a part far from mid-scale brings the first strobes hundreds of mV from CREF, while the mismatch-free part starts near its own code.
 The rows startup_far_offset and startup_far_time stay open at slow_cold and fast_hot until the capture is fixed.
 The row startup_far_code reads the distance of the trim search's code, 19, 19 and 18 codes, so it checks the choice of the sample and not its calibration.
+
+Result with the delayed capture
+-------------------------------
+
+With the comparator whose capture latches wait for CAPEN (see the note on latch inputs inside the rails and a delayed capture), the same sample was rerun by ``signoff sim signoff/smivref.toml startup --corner CORNER`` on the schematic (2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot
+   * - Code of the trim search
+     - 13
+     - 14
+   * - Code after the ramp's calibration
+     - 13
+     - 13
+   * - Residual offset after DONE
+     - 79 uV
+     - 167 uV
+   * - Settling to within 1% of the trimmed VREF
+     - 5.09 ms
+     - 3.18 ms
+   * - READY after VBAT crosses 2.4 V
+     - 4.09 ms
+     - 2.39 ms
+
+Both far rows are met there; the run took 424 s at slow_cold and 257 s at fast_hot with its two ramps on two cores.

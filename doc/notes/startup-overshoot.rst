@@ -58,7 +58,7 @@ Pulling GI down from FAST instead of switching the injector removed the offset s
 Results
 -------
 
-Ready bench, mismatch-free, ``signoff sim ... ready`` on the schematic, each corner one run.
+Ready bench, mismatch-free, on the schematic, one run of ``signoff sim signoff/smivref.toml ready --corner CORNER`` a corner on the merged circuit with the delayed-capture comparator (2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,12 @@ Ready bench, mismatch-free, ``signoff sim ... ready`` on the schematic, each cor
      - After
    * - DAC reference at READY against its value at 6 ms, typical / slow_cold / fast_hot
      - 0.44 / 0.04 / 2.28%
-     - RESULT_DAC
+     - 0.34 / 0.03 / 0.10%
    * - Peak VREF after VBAT crosses 2.4 V
      - 1.72 / 1.43 / 2.40 V (from the rerun deck)
-     - RESULT_PEAK
+     - 1.57 / 1.38 / 1.31 V (ready bench)
    * - READY after VBAT crosses 2.4 V
      - 2.50 / 3.70 / 1.66 ms
-     - RESULT_READY
+     - 2.83 / 4.09 / 2.19 ms
+
+The peak at typical, 27% above the settled VREF, is the rest of the overshoot: the limiter lets VG lead by about 50 mV, and the row ready_peak holds it at 1.7 V.
