@@ -9,6 +9,11 @@ vdig vdig 0 {vdig}
 
 xanalog vbat 0 vdig vref 0 0 0 0 0 0 0 0 0 0 ready dec rdy smivref_analog
 
+* gear: with the trapezoidal rule at a 10 us limit, the start from all-zero at slow transistors,
+* 4.2 V and 0 C left the solution at VREF of -500 V after 0.3 ms; gear at 10 us and trap at 2 us
+* both follow the core's start to 1.25 V at 1.5 ms
+.options method=gear
+
 * next stage: a mos gate and 2 pF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cload vref 0 2p
