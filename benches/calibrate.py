@@ -166,11 +166,13 @@ def run(name, text, workdir, header=None):
     except RuntimeError:
         if general not in text or not ready_low_at_start(log):
             raise
-        log.rename(log.with_name(f"{name}_general_hint.log"))
+        first = log.with_name(f"{name}_general_hint.log")
+        log.rename(first)
     try:
         return bench.simulate(name, text.replace(general, ramp_start(workdir, header)), workdir)
     except RuntimeError:
-        found = uncalibrated(log)
+        # READY low at the end of the ramp too: no second run, and the first run's state stands
+        found = uncalibrated(log if log.exists() else first)
         if found is None:
             raise
         return found

@@ -350,10 +350,10 @@ Findings on the first landed circuit
    * - A capture latch could hold a decision against the resolved latch
      - fast_hot samples 13 and 14 and slow_cold sample 12 in the calibrate bench. At the MSB strobe with OUT 502 mV above CREF, the StrongARM latch resolved right, and within one solver step of about 9 ns after CAPEN both capture latches set; at the 10 us limit D1 fell back and DEC stayed low (1637 uV of residual offset), at 0.2 us both stayed set. With one latch set, CAPTB turned off the other's set path, so the wrong capture held itself.
      - serious
-     - Each capture latch's output gate also clears it while the other StrongARM output's inverter is high (MA013, MA014, MA113, MA114), so a capture against the resolved latch is no state of the circuit. The deck of fast_hot sample 14 then decided its strobes right at both step limits.
+     - Each capture latch's output gate also clears it while the other StrongARM output's inverter is high (MA013, MA014, MA113, MA114), so a capture against the resolved latch is no state of the circuit. The deck of fast_hot sample 14 then decided its strobes right at both step limits, and the calibrate bench over 16 samples at fast_hot missed only sample 7, a different failure (next row).
      - ``decision_misses``, see the note on the capture latch set against the resolved latch
    * - A half-resolved latch flipped in one solver step
      - fast_hot sample 7 in the calibrate bench, bit-1 strobe with OUT 10.6 mV above CREF. The tail of W 0.42 and L 20 let ON fall for 170 ns; at the 10 us limit one step of 8 ns took the latch from ON at 1.67 V and OP at 4.20 V to its other state, and DEC was wrong.
      - serious
-     - The tail is L 4, five times the current while the latch resolves, and the strobe resolved in about 70 ns at both step limits. Calibrate bench, 16 samples at each corner (2026-12-24): no decision miss in 48 samples, residual offset up to 113, 123 and 169 uV, trimmed VREF -0.62% to +0.35% at typical. Decision bench at fast_hot, 16 samples: no wrong decision, latch inputs at least 0.52 V inside the rails, capture delay 12 to 16 times the resolution.
-     - ``decision_misses``, ``decision_wrong``, ``capture_after_resolution``, see the note on the half-resolved latch flipped in one solver step
+     - A tail of L 4 resolved the strobe in about 70 ns and removed every decision miss of the calibrate bench over 48 samples (2026-12-24), but the whole run on a clean clone then lost 100 uV decisions at slow_cold at the 2 us limit in five parts, so the tail is back at L 20. Not fixed after three attempts.
+     - Open, ``decision_misses`` in signoff/pending, see the note on the half-resolved latch flipped in one solver step

@@ -34,4 +34,4 @@ Results
 -------
 
 The same deck with the four devices added decided both of its strobes right at both step limits (MSB at +502 mV: DEC high; bit 4 at -627 mV: DEC low).
-The figures of the 16-sample runs with this comparator are in the design review's row for this failure.
+With this comparator and the tail of L 20, the calibrate bench over 16 samples (``signoff sim signoff/smivref.toml calibrate --corner CORNER --samples 16``, schematic, 2026-12-24) had no decision miss in the first 15 samples at slow_cold (sample 16 not run) and one in 16 at fast_hot, sample 7, where the latch itself flipped (see the note on the half-resolved latch flipped in one solver step); the residual offset was at most 169 uV at fast_hot.

@@ -20,14 +20,12 @@ No input or control line moved in that step.
 A latch that spends some 170 ns near its balance point gives the solver long, smooth steps there, and at the end of one of them it can settle on either state of the latch.
 The decision thus depended on the simulator's step.
 
-Fix
----
+Attempt, withdrawn
+------------------
 
-The tail is now W 0.42 and L 4, five times the current while the latch resolves.
-The same strobe resolved in about 70 ns, and decided right at both step limits.
-The tail draws current only while STR is high and the latch has not resolved, so the supply current after DONE does not change.
-
-Results
--------
-
-The figures of the 16-sample runs with this tail are in the design review's row for this failure.
+A tail of W 0.42 and L 4, five times the current while the latch resolves, resolved the same strobe in about 70 ns and decided it right at both step limits.
+With it the calibrate bench over 16 samples at each corner (``signoff sim ... calibrate --corner CORNER --samples 16``, 2026-12-24) had no decision miss in 48 samples, and the decision bench at fast_hot over 16 samples no wrong decision.
+The whole run on a clean clone (``.ci/run``, commit b2439ef, 2026-12-24) then returned one wrong decision at slow_cold in the mismatch-free part and in samples 1, 4, 9 and 12, each a strobe of plus or minus 100 uV at the 2 us step limit, decided right at 0.2 us.
+The row decision_wrong had been met with the tail of L 20, so the tail is back at L 20.
+The miss at fast_hot sample 7 stays in signoff/pending after three recorded attempts: the capture latches held cleared until CAPEN, the capture latches cleared by the other side, and this tail.
+The next step is a latch whose regeneration does not rest on a few hundred nanoamperes at slow_cold nor on a large tail at fast_hot, for example a tail current that follows the replica current as the preamplifier's does.
