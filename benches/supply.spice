@@ -12,7 +12,10 @@ xanalog vbat 0 vdig vref 0 0 0 0 0 0 0 0 0 0 ready dec rdy smivref_analog
 * gear: with the trapezoidal rule at a 10 us limit, the start from all-zero at slow transistors,
 * 4.2 V and 0 C left the solution at VREF of -500 V after 0.3 ms; gear at 10 us and trap at 2 us
 * both follow the core's start to 1.25 V at 1.5 ms
-.options method=gear
+* trtol=1: with the default of 7, gear stepped 1.3 us across the 2 ns fall of DEAD at the core's
+* start (slow_cold sample 6) and landed at VREF -9 V, then held VREF 0.95 V above VBAT; with 1 the
+* step shrinks at that edge and VREF and E8 pass it without a kink
+.options method=gear trtol=1
 
 * next stage: a mos gate and 2 pF
 xload 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -33,7 +36,12 @@ meas tran trip_rise_v find v(vbat) at=$&t_rise
 * READY must be high before the dip and low at its bottom
 meas tran ready_before find ready_share at=6m
 meas tran ready_bottom max ready_share from=16m to=16.5m
-let ready_ok = (ready_before gt 0.9) * (ready_bottom lt 0.1)
+* and VREF must stay between the rails: a solution outside them is the solver's, not the part's
+let vref_over = vecmax(v(vref) - v(vbat))
+let vref_under = vecmin(v(vref))
+echo "vref_over = $&vref_over"
+echo "vref_under = $&vref_under"
+let ready_ok = (ready_before gt 0.9) * (ready_bottom lt 0.1) * (vref_over lt 0.3) * (vref_under gt -0.3)
 if ready_ok = 0
   let trip_fall_v = 0
   let trip_rise_v = 0

@@ -357,3 +357,13 @@ Findings on the first landed circuit
      - serious
      - A tail of L 4 resolved the strobe in about 70 ns and removed every decision miss of the calibrate bench over 48 samples (2026-12-24), but the whole run on a clean clone then lost 100 uV decisions at slow_cold at the 2 us limit in five parts, so the tail is back at L 20. Not fixed after three attempts.
      - Open, ``decision_misses`` in signoff/pending, see the note on the half-resolved latch flipped in one solver step
+   * - The supply trip spread past its row with mismatch
+     - Clean-clone run, supply bench: READY fell at 2.379 V at fast_hot sample 16 and rose at 2.384 V at slow_cold sample 16. Rerun by hand: VREF 12.5 mV high and the sink's current 57% high, which the stack on VREF turned into about 70 mV; the single W 0.42 L 1 sink has 12.7 mV of threshold sigma.
+     - serious
+     - The sink is nine W 0.42 L 1 devices, three in series each three wide, the W/L of one on nine times its area, and the stack on VREF is six devices instead of seven. Supply bench over 16 samples on the schematic (2026-12-24): rising trip 2.295 to 2.336 V at slow_cold, falling trip 2.253 to 2.299 V at fast_hot; supply current 195.9 nA at typical.
+     - ``supply_trip_rise_mismatch``, ``supply_trip_fall_mismatch``, see the note on the supply trip spread by the sink's mismatch
+   * - The supply bench left the rails at the core's start
+     - Clean-clone run, slow_cold sample 6: gear stepped 1.3 us across the 2 ns fall of DEAD, VREF went to -9.4 V and then sat 0.95 V above VBAT, so READY was low at 6 ms and the bench gave no trips.
+     - moderate
+     - The supply deck sets trtol=1; the same deck then passed the edge with VREF and E8 smooth, as it did with reltol=1e-4. The deck also reads both trips as 0 V when VREF leaves the rails by more than 0.3 V.
+     - ``supply_trip_rise_mismatch``, ``supply_trip_fall_mismatch``, see the note on the supply bench that lost its solution
