@@ -114,6 +114,7 @@ The rows ``supply_trip_rise`` and ``supply_trip_fall`` hold both between 2.2 and
 At the crossings of the specification's ranges READY fell at 2.297, 2.300 and 2.300 V and rose at 2.317, 2.329 and 2.319 V at fast_hot_2v4, slow_fast_passives and fast_slow_passives.
 At slow_cold_4v2 the trips were 2.307 and 2.335 V, but READY was low at 1 ms and the bench failed its check, because the operating point search at ss, 0 C and 4.2 V fails gmin and source stepping, as the calibrate bench's did at that supply before the supply condition.
 Over four mismatch samples READY fell at 2.289 to 2.332 V and rose at 2.323 to 2.353 V at slow_cold, and fell at 2.280 to 2.338 V and rose at 2.302 to 2.351 V at fast_hot, a sigma of 13 to 23 mV, more than the sink's own mismatch accounts for. With 16 samples the rising trip at slow_cold may reach the 2.37 V of its row, which has not been run.
+The 16-sample rows later missed, at 2.384 and 2.379 V; the note on the supply trip spread by the sink's mismatch gives the cause and the fix.
 
 Results
 -------
