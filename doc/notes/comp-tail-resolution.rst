@@ -29,3 +29,18 @@ The whole run on a clean clone (``.ci/run``, commit b2439ef, 2026-12-24) then re
 The row decision_wrong had been met with the tail of L 20, so the tail is back at L 20.
 The miss at fast_hot sample 7 stays in signoff/pending after three recorded attempts: the capture latches held cleared until CAPEN, the capture latches cleared by the other side, and this tail.
 The next step is a latch whose regeneration does not rest on a few hundred nanoamperes at slow_cold nor on a large tail at fast_hot, for example a tail current that follows the replica current as the preamplifier's does.
+
+Later runs
+----------
+
+The whole run on a clean clone of commit c1bbc61 (2026-12-24) changed the start-up cell's device count, which moves the mismatch draws of the cells netlisted after it.
+It had no miss at fast_hot sample 7, and one miss each at typical samples 2 and 4 and fast_hot samples 11 and 15.
+Three of these decks were rerun by hand to 270 us with the comparator's nodes saved, at the bench's settings:
+
+- fast_hot sample 11, fourth strobe, OUT 32.9 mV above CREF: YP 0.36 V above YN, ON fell to 1.29 V in 100 ns while OP stayed at 4.20 V, and one step of 6.5 ns then gave ON 4.05 V and OP 0.57 V. The miss came again.
+- typical sample 2, fifth strobe, OUT 9.3 mV below CREF: both outputs fell together to about 2.7 V, OP went on to 1.30 V while ON came back to 3.00 V, and one step of 30 ns then gave ON 0.44 V and OP 2.87 V. The miss came again.
+- fast_hot sample 15: the rerun, which differs from the bench's run only in its stop time, decided its sixth strobe (OUT 28.1 mV above CREF) right, and every other strobe too.
+
+The signature is the one above: a latch on its small tail current, half-resolved for 100 to 200 ns, taken to its other state in one solver step with no input moving.
+The run that stops at 270 us and the run that stops at 3 ms take different steps, and sample 15 decided differently between them.
+Typical sample 4 was not rerun.
