@@ -9,7 +9,8 @@ xanalog VBAT VSS VDIG VREF HOLD_B SHORT_B EQ_B STROBE_B
 xbuf_dec DEC VSS VSS VDIG VDIG DEC_B sky130_fd_sc_hd__buf_1
 xbuf_rdy RDY VSS VSS VDIG VDIG RDY_B sky130_fd_sc_hd__buf_1
 ain [CLK RST_N START READY DEC_B RDY_B] [d_clk d_rst_n d_start d_ready d_dec d_rdy] to_logic
-.model to_logic adc_bridge in_low={0.3*vdig} in_high={0.7*vdig} rise_delay=1e-10 fall_delay=1e-10
+* one threshold, because the logic takes a pass through an unknown band as two edges
+.model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig} rise_delay=1e-10 fall_delay=1e-10
 
 alogic [d_clk d_rst_n d_start d_ready d_dec d_rdy]
 + [d_done d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_hold d_short d_eq d_strobe
