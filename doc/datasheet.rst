@@ -76,8 +76,8 @@ from a copy of the core current, which covers the settling of the trim DAC's
 reference. READY also needs VBAT above VREF plus the VSG of a weak PMOS
 stack, a trip of about 2.3 V at every corner, below which the calibration is
 not reliable. If VBAT falls below the trip, READY falls, and it rises again
-once VBAT is back above it. In the startup bench READY rose 9.6, 14.8 and 6.1 ms after a
-100 us ramp at typical, slow_cold and fast_hot. A rising
+once VBAT is back above it. In the ready bench READY rose 2.86, 4.09 and 2.19 ms after VBAT
+crossed 2.4 V on a 100 us ramp from 0 V, at typical, slow_cold and fast_hot. A rising
 edge on START, before or after READY, starts calibration on the first CLK
 edge at which READY is seen. On the next edge the mirror gate is held on a
 10 pF capacitor, the OTA inputs are shorted, and the trial code 100000 is
@@ -85,8 +85,9 @@ applied. Each CLK rising edge then strobes the comparator, whose ready output
 stores the decided bit and applies the next trial code while the OTA output
 and its reference node are equalized. The OTA output integrates its residual
 current while CLK is low. After the sixth decision the short is released,
-the gate is reconnected and DONE rises, within 8 clocks of the sampled START
-edge. CLK can then stop. VREF settles within about 2.5 ms of DONE.
+the gate is reconnected and DONE rises. With READY high, DONE rises on the
+eighth CLK rising edge after the edge that samples START, 8 to 9 periods
+after START by its phase. CLK can then stop. VREF settles within about 2.5 ms of DONE.
 
 The register resets to mid-scale, and every control line to the analog
 blocks is low in normal operation. With VDIG absent or RST_N held low, the
@@ -102,7 +103,7 @@ about 1.6%.
 Characteristics
 ---------------
 
-The table gives the figures of the bench runs made with ``signoff sim`` on this design just before its last whole CI run, with the core extracted as described above. Supply current is taken with CLK stopped, 2.5 ms after DONE.
+The table gives the figures of the whole run on a clean clone of commit 55f166b (2026-12-25), the run that the README's tables give, with the core extracted as described above. Supply current is the mean over the last 0.5 ms of the 3 ms calibrate run, about 2.2 ms after DONE, with CLK stopped.
 
 .. list-table::
    :header-rows: 1
@@ -114,51 +115,56 @@ The table gives the figures of the bench runs made with ``signoff sim`` on this 
      - fast_hot
    * - VREF, calibrated
      - mismatch-free part
-     - 1.2298 V
+     - 1.2300 V
      - 1.2318 V
-     - 1.2273 V
+     - 1.2277 V
    * - Supply current
      - CLK stopped
-     - 189 nA
-     - 146 nA
-     - 251 nA
+     - 196 nA
+     - 150 nA
+     - 262 nA
    * - Calibration time
-     - clocks from START to DONE
-     - 7.7
-     - 7.7
-     - 7.7
+     - clocks from START to DONE, START 0.31 periods after a CLK rising edge
+     - 8.69
+     - 8.69
+     - 8.69
    * - Start-up time
-     - VBAT ramp of 100 us, START at 3.8 ms, to within 1% of the calibrated VREF
-     - 4.26 ms
-     - 4.26 ms
-     - 4.26 ms
+     - VBAT ramped from 0 V in 100 us, START before READY, to within 1% of the calibrated VREF
+     - 3.43 ms
+     - 4.65 ms
+     - 2.76 ms
    * - Line regulation
-     - 2.4 to 4.2 V, worst of 0 and 70 C
-     - 0.045%
-     - 0.052%
-     - 0.039%
+     - VBAT ramped from 2.4 to 4.2 V in 18 ms, code held, worst of 0 and 70 C
+     - 0.116%
+     - 0.132%
+     - 0.099%
    * - Temperature coefficient
      - box method, 0 to 70 C, 3.0 V
-     - 20.3 ppm/C
-     - 24.0 ppm/C
-     - 16.6 ppm/C
+     - 20.6 ppm/C
+     - 23.9 ppm/C
+     - 17.1 ppm/C
    * - Loop phase margin
      - VREF on 2 pF
-     - 88.5 deg at 579 Hz
-     - 88.0 deg at 515 Hz
-     - 88.9 deg at 652 Hz
+     - 88.8 deg at 533 Hz
+     - 88.3 deg at 475 Hz
+     - 89.2 deg at 599 Hz
    * - Trim step at the OTA input
      - block bench of the DAC
-     - 204.0 uV
-     - 204.4 uV
-     - 204.2 uV
+     - 205.0 uV
+     - 205.3 uV
+     - 205.3 uV
    * - Output noise
      - 0.1 to 10 Hz, estimate from .noise
      - 424 uV rms
      -
      -
 
-Over 16 mismatch samples at typical, 15 calibrations end within -0.79% to +0.42% of the mismatch-free VREF, and one stops on a time reversal of the co-simulated logic, so the trimmed accuracy is not yet shown for every sample. At slow_cold two of 16 samples end in a state of 5 nA that the start-up cell does not leave, so the residual offset is open there.
+In the same run 16 mismatch samples were calibrated at each of typical,
+slow_cold and fast_hot, and each of the 48 ended with a residual OTA offset
+within 0.5 mV, at most 111, 123 and 260 uV at the three corners. At typical
+their VREF lay within -0.64% to +0.44% of the mismatch-free part. One decision,
+the last of fast_hot sample 3, went against an OTA output 21.9 mV below its
+reference, and that sample holds the 260 uV.
 
 Temperature behaviour
 ---------------------

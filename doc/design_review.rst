@@ -367,3 +367,8 @@ Findings on the first landed circuit
      - moderate
      - The supply deck sets trtol=1; the same deck then passed the edge with VREF and E8 smooth, as it did with reltol=1e-4. The deck also reads both trips as 0 V when VREF leaves the rails by more than 0.3 V.
      - ``supply_trip_rise_mismatch``, ``supply_trip_fall_mismatch``, see the note on the supply bench that lost its solution
+   * - The calibrate bench counted one clock too few
+     - 7.69 clocks from START to DONE. Icarus took the input bridge's unknown band as a second edge.
+     - moderate
+     - One bridge threshold, half VDIG. 8.69 clocks at typical (2026-12-25).
+     - ``calibration_clocks``

@@ -32,19 +32,19 @@ about L + 0.5, which is why it is trimmed.
 
 ## Results
 
-The table gives the figures of the whole run on a clean clone (`.ci/run`, commit c1bbc61, 2026-12-24, 8 cores, HOME empty), simulated in ngspice with the kit's models: the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction), every other cell from its schematic with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and the mismatch rows use 16 fixed samples. That run ended SIGNOFF OPEN for the whole circuit, every row met but those in `signoff/pending`, and the planted fault caught.
+The table gives the figures of the whole run on a clean clone (`.ci/run`, commit 55f166b, 2026-12-25, 8 cores, HOME empty), simulated in ngspice with the kit's models: the PNP array, the resistor array and the OTA input pair as extracted from their Magic layouts (device and capacitance extraction), every other cell from its schematic with junction areas and estimated wire loads. The corners are typical (tt, 3.0 V, 37 C), slow_cold (ss, 2.4 V, 0 C) and fast_hot (ff, 4.2 V, 70 C), and the mismatch rows use 16 fixed samples. That run ended SIGNOFF OPEN for the whole circuit, every row met but those in `signoff/pending`, and the planted fault caught.
 
 | Figure | Limit | Typical | slow_cold | fast_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | VREF after calibration, mismatch-free part | 1.19 to 1.25 V (typical), 1.16 to 1.28 V | 1.2300 V | 1.2318 V | 1.2277 V | calibrate | met |
 | VREF after trim against the mismatch-free part, 16 samples | within 1% | -0.64% to +0.44% | | | calibrate | met |
-| Residual OTA offset, 16 samples | at most 0.5 mV | up to 131 uV | up to 123 uV | up to 180 uV | calibrate | met |
-| Decision misses in the calibration, OUT minus CREF beyond 6 mV, 16 samples | 0 | 1 in samples 2 and 4 | 0 | 1 in samples 11 and 15 | calibrate | missed (pending) |
+| Residual OTA offset, 16 samples | at most 0.5 mV | up to 111 uV | up to 123 uV | up to 260 uV | calibrate | met |
+| Decision misses in the calibration, OUT minus CREF beyond 6 mV, 16 samples | 0 | 0 | 0 | 1 in sample 3 | calibrate | missed (pending) |
 | Supply current, clock stopped | at most 300 nA | 196 nA | | | calibrate | met (judged at typical) |
-| Clocks from START to DONE | at most 10 | 7.7 | 7.7 | 7.7 | calibrate | met |
-| Comparator handshake margin in the calibration | at least 20 ns | 110 ns | 160 ns | 75 ns | calibrate | met |
-| Start-up to within 1% of the trimmed VREF, 100 us ramp | at most 20 ms | 3.40 ms | 4.62 ms | 2.73 ms | startup | met |
-| Far sample (18 to 19 codes from mid-scale): settling, residual offset | at most 20 ms, at most 500 uV | 3.86 ms, 2 uV | 5.23 ms, 79 uV | 2.92 ms, 165 uV | startup | met |
+| Clocks from START to DONE | at most 10 | 8.69 | 8.69 | 8.69 | calibrate | met |
+| Comparator handshake margin in the calibration | at least 20 ns | 109 ns | 162 ns | 76 ns | calibrate | met |
+| Start-up to within 1% of the trimmed VREF, 100 us ramp | at most 20 ms | 3.43 ms | 4.65 ms | 2.76 ms | startup | met |
+| Far sample (18 to 19 codes from mid-scale): settling, residual offset | at most 20 ms, at most 500 uV | 3.89 ms, 2 uV | 5.26 ms, 79 uV | 2.95 ms, 165 uV | startup | met |
 | READY after VBAT crosses 2.4 V | at most 5 ms | 2.86 ms | 4.09 ms | 2.19 ms | ready | met |
 | DAC reference at READY against its settled value | at most 1% | 0.27% | 0.03% | 0.13% | ready | met |
 | Peak VREF after VBAT crosses 2.4 V | at most 1.7 V | 1.46 V | 1.35 V | 1.32 V | ready | met |
@@ -66,7 +66,7 @@ The drawn core's own configuration, `signoff/smivref_core.toml`, ended SIGNOFF P
 
 ### CI time
 
-The run above took 3794 s, 63 minutes, on 8 cores with nothing else running, against an aim of 30 minutes. Its benches used 474 core-minutes, read from the run folders: calibrate 153 (51 runs of about 180 s), decision 102 (51 runs of about 120 s), supply 67 (35 runs, with the tighter time-step tolerance that its start needs), dac 45 (51 runs), startup 33 (3 commands of two ramps each), tempco 20 (3 commands), line 18 (6 runs), the four power-up benches 16, ready 7, and the rest under 5 each. What was done for it: the decision bench holds only the blocks a decision passes through (about 90 to 140 s a run against 480 s), no bench shares or repeats another's calibration (a DC trim search of about 10 s stands in), the mismatch-free calibration runs once a corner, the power-up cases are four benches, and the calibrate run after DONE takes long steps. The calibrate and decision benches, 54% of the time, are set by the rows' 16 samples at three corners and by the two step limits.
+The run above took 3520 s, 59 minutes, on 8 cores with nothing else running, against an aim of 30 minutes. Its benches used 462 core-minutes, read from the run folders (each ngspice run's own time where the bench prints it, otherwise the span of the run folder's files): calibrate 134 (51 runs of about 158 s), decision 95 (51 runs of about 112 s), supply 59 (35 runs, with the tighter time-step tolerance that its start needs), startup 57 (3 commands of two trim searches and two ramps each), dac 46 (51 runs), tempco 19 (3 commands), line 17 (6 runs), the four power-up benches 14, ready 7, and the rest under 4 each. What was done for it: the decision bench holds only the blocks a decision passes through (about 90 to 150 s a run against 480 s), no bench shares or repeats another's calibration (a DC trim search of about 10 s stands in), the mismatch-free calibration runs once a corner, the power-up cases are four benches, and the calibrate run after DONE takes long steps. The calibrate and decision benches, half of the time, are set by the rows' 16 samples at three corners and by the two step limits.
 
 ## Use
 
