@@ -44,3 +44,10 @@ Three of these decks were rerun by hand to 270 us with the comparator's nodes sa
 The signature is the one above: a latch on its small tail current, half-resolved for 100 to 200 ns, taken to its other state in one solver step with no input moving.
 The run that stops at 270 us and the run that stops at 3 ms take different steps, and sample 15 decided differently between them.
 Typical sample 4 was not rerun.
+
+The whole run on a clean clone of commit 55f166b (2026-12-25), in which the logic's input bridge has one threshold and sees the CLK and START edges about 4 ns later, had none of those four misses and one new miss, at fast_hot sample 3.
+Its deck was rerun by hand to 3 ms at the bench's settings, with signoff's start-up file and the comparator's nodes saved, and the miss came again:
+
+- fast_hot sample 3, sixth strobe, OUT 21.9 mV below CREF: YN 0.26 V above YP, OP fell from 4.3 V to 1.24 V over about 100 ns while ON stayed near 4.2 V, and one step of 7.4 ns then gave ON 0.94 V and OP 4.06 V. The capture took that state at CAPEN, 0.72 us later, so DEC rose, and the sample ended with 260 uV of residual offset.
+
+No input moved in that step, so this is the signature above. The deck was not rerun at a shorter step limit.
